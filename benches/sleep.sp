@@ -1,0 +1,44 @@
+veecal power-down current with REF running
+.include benches/whole_stimulus.sp
+.param pd_at_start=1 rail_start=0.9 div_state=0
+
+* Switched rails and the divider's last state are forced at the start of sleep.
+.ic v(xdut.xbuffer.vbuf)={rail_start} v(xdut.xprescaler.vpre)={rail_start}
+.ic v(xdut.xprescaler.q4)={vdd * div_state} v(xdut.xprescaler.o1)={vdd * (1 - div_state)}
+
+.save i(Vdd) i(Vibias) v(IBIAS)
+.tran 10p 3u
+
+.control
+set num_threads=1
+let worst = -1
+foreach start 0.3 0.9 1.5
+foreach state 0 1
+alterparam rail_start = $start
+alterparam div_state = $state
+reset
+run
+meas tran idd avg i(Vdd) from=2u to=3u
+meas tran ibias avg i(Vibias) from=2u to=3u
+let case_ua = (ibias - idd) * 1e6
+echo "case rail $start divider $state: $&case_ua uA"
+if case_ua > worst
+let worst = case_ua
+end
+end
+end
+meas tran vbias find v(IBIAS) at=3u
+let ibias_ua = ibias * 1e6
+echo "idd_ua = $&worst"
+echo "ibias_ua = $&ibias_ua"
+echo "vbias_v = $&vbias"
+
+alterparam ref_on = 0
+reset
+run
+meas tran idd_stopped avg i(Vdd) from=2u to=3u
+meas tran ibias_stopped avg i(Vibias) from=2u to=3u
+let stopped_ua = (ibias_stopped - idd_stopped) * 1e6
+echo "idd_ref_stopped_ua = $&stopped_ua"
+.endc
+.end

@@ -1,0 +1,212 @@
+import numpy as np
+import pytest
+
+from veecal import measure
+from veecal.measure import MeasureError
+
+
+def square(frequency, stop, step=1e-12, delay=0.0, high=1.8):
+    time = np.arange(0.0, stop, step)
+    phase = (time - delay) * frequency
+    value = np.where((phase % 1.0) < 0.5, high, 0.0)
+    value[time < delay] = 0.0
+    return time, value
+
+
+def sine(frequency, stop, points_per_cycle=200):
+    time = np.linspace(0.0, stop, int(stop * frequency * points_per_cycle))
+    return time, 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
+
+
+# FREQUENCY
+
+def test_frequency_of_known_sine():
+    time, value = sine(2.44e9, 20e-9)
+    assert measure.frequency(time, value, 0.9) == pytest.approx(2.44e9, rel=1e-4)
+
+
+def test_frequency_window_and_factor_of_two():
+    time, value = square(1.22e9, 30e-9)
+    found = measure.frequency(time, value, 0.9, start=5e-9, stop=25e-9)
+    assert found == pytest.approx(1.22e9, rel=1e-3)
+    assert abs(found - 2.44e9) > 1e9
+
+
+def test_frequency_needs_cycles():
+    time, value = square(1e8, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, value, 0.9)
+
+
+def test_crossings_are_rising_only():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    assert measure.rising_crossings(time, value, 1.0) == pytest.approx([0.5, 2.5])
+
+
+def test_repeated_breakpoint_sample_is_merged():
+    time = [0.0, 1.0, 1.0, 2.0, 3.0]
+    value = [0.0, 0.4, 0.6, 2.0, 0.0]
+    assert measure.rising_crossings(time, value, 1.0) == pytest.approx([1.0 + 0.4 / 1.4])
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0.0, 1.0, 0.5, 2.0], [0.0, 1.0, 0.0, 1.0]),
+    ([1.0, 1.0], [0.0, 1.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0]),
+    ([0.0, 1.0], [0.0]),
+    ([], []),
+])
+def test_garbled_waveform_fails(time, value):
+    with pytest.raises(MeasureError):
+        measure.rising_crossings(time, value, 0.5)
+
+
+# DIVIDE RATIO
+
+def test_divide_ratio_sixteen():
+    time, fast = square(2.4e9, 60e-9, step=2e-12)
+    _, slow = square(2.4e9 / 16, 60e-9, step=2e-12)
+    assert measure.divide_ratio(time, fast, slow, 0.9) == pytest.approx(16.0, abs=1e-9)
+
+
+def test_divide_ratio_catches_eight():
+    time, fast = square(2.4e9, 60e-9, step=2e-12)
+    _, slow = square(2.4e9 / 8, 60e-9, step=2e-12)
+    assert measure.divide_ratio(time, fast, slow, 0.9) == pytest.approx(8.0, abs=1e-9)
+
+
+def test_divide_ratio_swapped_inputs_differ():
+    time, fast = square(2.4e9, 60e-9, step=2e-12)
+    _, slow = square(2.4e9 / 16, 60e-9, step=2e-12)
+    assert measure.divide_ratio(time, slow, fast, 0.9) < 1.0
+
+
+def test_divide_ratio_needs_divided_edges():
+    time, fast = square(2.4e9, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.divide_ratio(time, fast, np.zeros_like(fast), 0.9)
+
+
+# SETTLE TIME
+
+def chirp_after_release(release, slow_until, f_start, f_final, stop, step=0.5e-12):
+    """Square wave parked until release, at f_start until slow_until, then at f_final."""
+    time = np.arange(0.0, stop, step)
+    frequency = np.where(time < slow_until, f_start, f_final)
+    phase = np.cumsum(np.where(time > release, frequency, 0.0)) * step
+    value = np.where((phase % 1.0) >= 0.5, 1.8, 0.0)
+    return time, value
+
+
+def test_settle_time_of_known_step():
+    time, value = chirp_after_release(10e-9, 40e-9, 2.0e9, 2.44e9, 80e-9)
+    settle = measure.settle_time(time, value, 0.9, 10e-9, 2.44e9, 0.005)
+    assert 29e-9 < settle < 31.5e-9
+
+
+def test_settle_time_immediate_is_first_period():
+    time, value = chirp_after_release(10e-9, 0.0, 2.44e9, 2.44e9, 40e-9)
+    settle = measure.settle_time(time, value, 0.9, 10e-9, 2.44e9, 0.005)
+    assert settle < 1.0e-9
+
+
+def test_settle_time_unsettled_fails():
+    time, value = chirp_after_release(10e-9, 75e-9, 2.0e9, 2.44e9, 80e-9)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, value, 0.9, 10e-9, 2.44e9, 0.005)
+
+
+def test_settle_time_dead_ring_fails():
+    time = np.arange(0.0, 50e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.zeros_like(time), 0.9, 10e-9, 2.44e9, 0.005)
+
+
+# HALF-SPANS
+
+def test_half_spans_order_and_sign():
+    low, high = measure.half_spans_pct(2.30e9, 2.44e9, 2.60e9)
+    assert low == pytest.approx(140 / 2440 * 100)
+    assert high == pytest.approx(160 / 2440 * 100)
+    swapped_low, swapped_high = measure.half_spans_pct(2.60e9, 2.44e9, 2.30e9)
+    assert swapped_low < 0 and swapped_high < 0
+
+
+def test_half_spans_reject_missing():
+    with pytest.raises(MeasureError):
+        measure.half_spans_pct(float("nan"), 2.44e9, 2.6e9)
+    with pytest.raises(MeasureError):
+        measure.half_spans_pct(0.0, 2.44e9, 2.6e9)
+
+
+# WORST TRANSITION AND OVERLAP
+
+IDEAL = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
+
+
+def test_worst_transition_planted_unit_in_sixteen_group():
+    groups = list(IDEAL)
+    groups[4] = 16.5                 # one unit of the 16 group at +50%
+    assert measure.worst_transition(80.0, groups) == 15
+
+
+@pytest.mark.parametrize("msb, bit4, worst", [(32.4, 16.0, 31), (31.6, 16.4, 15)])
+def test_worst_transition_major_carries_both_orders(msb, bit4, worst):
+    groups = list(IDEAL)
+    groups[5] = msb
+    groups[4] = bit4
+    assert measure.worst_transition(80.0, groups) == worst
+
+
+def test_worst_transition_picks_largest_either_way():
+    first = list(IDEAL)
+    first[3], first[2] = 8.6, 4.2
+    second = list(IDEAL)
+    second[3], second[2] = 8.2, 4.6
+    assert measure.worst_transition(80.0, first) == 7
+    assert measure.worst_transition(80.0, second) == 3
+
+
+def test_worst_transition_needs_six_groups():
+    with pytest.raises(MeasureError):
+        measure.worst_transition(80.0, IDEAL[:5])
+
+
+def test_overlap_known_case():
+    assert measure.overlap_pct((2.30e9, 2.60e9), (2.33e9, 2.63e9)) == pytest.approx(90.0)
+
+
+def test_overlap_uses_smaller_span_and_order():
+    wide_then_narrow = measure.overlap_pct((2.30e9, 2.60e9), (2.33e9, 2.53e9))
+    narrow_then_wide = measure.overlap_pct((2.30e9, 2.50e9), (2.33e9, 2.63e9))
+    assert wide_then_narrow == pytest.approx(135.0)
+    assert narrow_then_wide == pytest.approx(85.0)
+    assert measure.overlap_pct((2.30e9, 2.60e9), (2.65e9, 2.95e9)) < 0
+
+
+def test_overlap_rejects_inverted_band():
+    with pytest.raises(MeasureError):
+        measure.overlap_pct((2.60e9, 2.30e9), (2.33e9, 2.63e9))
+
+
+# WRDATA
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a) v(b)\n 0 0 1\n 1e-9 1.8 0\n")
+    columns = measure.read_wrdata(path, ["v(a)", "v(b)"])
+    assert columns["v(a)"][1] == 1.8 and columns["time"][1] == 1e-9
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n 0 0\n 1e-9 x\n", " time v(c)\n 0 0\n 1 1\n"])
+def test_read_wrdata_garbled(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ["v(a)"])
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt", ["v(a)"])

@@ -1,0 +1,1 @@
+"""veecal measurement, search and bench code."""

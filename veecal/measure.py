@@ -1,0 +1,136 @@
+"""Waveform and figure measurements shared by the benches."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or figure that cannot give the asked measurement."""
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty waveform file")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: columns {missing} not in header {header}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: garbled table of shape {data.shape}")
+    return {name: data[:, header.index(name)] for name in header}
+
+
+def _check_waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a NaN or infinity")
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError("time runs backwards")
+    # ngspice writes a breakpoint twice at the same time; the later sample is kept.
+    keep = np.append(step > 0, True)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("fewer than two distinct time points")
+    return time[keep], value[keep]
+
+
+def rising_crossings(time, value, level):
+    """Times at which the waveform rises through level, linearly interpolated."""
+    time, value = _check_waveform(time, value)
+    below = value[:-1] < level
+    above = value[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, value, level, start=None, stop=None, minimum_cycles=3):
+    """Mean frequency over the whole rising crossings between start and stop."""
+    crossings = rising_crossings(time, value, level)
+    if start is not None:
+        crossings = crossings[crossings >= start]
+    if stop is not None:
+        crossings = crossings[crossings <= stop]
+    cycles = crossings.size - 1
+    if cycles < minimum_cycles:
+        raise MeasureError(f"{cycles} whole cycles in the window, {minimum_cycles} needed")
+    return cycles / (crossings[-1] - crossings[0])
+
+
+def divide_ratio(time, fast, slow, level):
+    """Rising edges of fast per period of slow, over the whole periods of slow."""
+    slow_edges = rising_crossings(time, slow, level)
+    if slow_edges.size < 2:
+        raise MeasureError("fewer than two edges on the divided signal")
+    fast_edges = rising_crossings(time, fast, level)
+    inside = np.count_nonzero((fast_edges >= slow_edges[0]) & (fast_edges < slow_edges[-1]))
+    return inside / (slow_edges.size - 1)
+
+
+def settle_time(time, value, level, release, final_hz, tolerance, confirm_cycles=20):
+    """Time from release until every later period lies within tolerance of 1/final_hz.
+
+    The first period after release is never taken as settled, because the ring starts from a parked node.
+    """
+    if final_hz <= 0 or tolerance <= 0:
+        raise MeasureError("final frequency and tolerance must be positive")
+    crossings = rising_crossings(time, value, level)
+    crossings = crossings[crossings > release]
+    if crossings.size < confirm_cycles + 2:
+        raise MeasureError(f"{max(crossings.size - 1, 0)} periods after release, "
+                           f"{confirm_cycles + 1} needed")
+    periods = np.diff(crossings)
+    error = np.abs(periods * final_hz - 1.0)
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size and outside[-1] >= periods.size - confirm_cycles:
+        raise MeasureError("not settled within the simulated time")
+    settled_from = outside[-1] + 1 if outside.size else 0
+    return crossings[settled_from] - release
+
+
+def half_spans_pct(f_low, f_mid, f_high):
+    """Frequency change from mid to each tuning end, as a share of the mid frequency."""
+    for figure in (f_low, f_mid, f_high):
+        if not math.isfinite(figure) or figure <= 0:
+            raise MeasureError(f"frequency {figure} is not a positive number")
+    return (f_mid - f_low) / f_mid * 100.0, (f_high - f_mid) / f_mid * 100.0
+
+
+def code_currents(base, groups):
+    """Coarse current of every code from the base current and the six group currents (LSB first)."""
+    groups = list(groups)
+    if len(groups) != 6:
+        raise MeasureError(f"{len(groups)} group currents, 6 needed")
+    return np.array([base + sum(groups[bit] for bit in range(6) if code >> bit & 1) for code in range(64)])
+
+
+def worst_transition(base, groups):
+    """Code k whose step to k + 1 is the largest, so the overlap of bands k and k + 1 is the least."""
+    steps = np.diff(code_currents(base, groups))
+    # Steps of the same carry are equal but for rounding, so the lowest such code is named.
+    tied = steps >= steps.max() - 1e-9 * np.abs(steps).max()
+    return int(np.flatnonzero(tied)[0])
+
+
+def overlap_pct(lower_band, upper_band):
+    """Overlap of two adjacent bands, each given as (f at the low tuning end, f at the high end)."""
+    lower_low, lower_high = lower_band
+    upper_low, upper_high = upper_band
+    spans = (lower_high - lower_low, upper_high - upper_low)
+    if min(spans) <= 0:
+        raise MeasureError(f"band spans {spans} are not positive")
+    return (lower_high - upper_low) / min(spans) * 100.0

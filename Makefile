@@ -10,11 +10,11 @@ include mk/logic.mk
 
 # MAIN JOB
 # Band search on the transistors at typical, then the whole circuit at the chosen band.
-whole: logic-netlist
+whole: logic-build
 	signoff sim $(CONFIG) power --corner tt
 
 # One bench at one corner while designing, e.g. make sim BENCH=wake CORNER=ff_hot
-sim: logic-netlist
+sim: logic-build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 tables:
@@ -24,7 +24,7 @@ tables:
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic-netlist
+signoff: logic-build
 	signoff run $(CONFIG)
 
 test: unit-test logic-test signoff

@@ -1,15 +1,15 @@
-.include /work/main/benches/harness.sp
-.param code=32 vtune=0.9 supply_step=0 ref_on=1
+.include benches/harness.sp
+* The deck sets code, vtune and supply_step before this file, because subcircuits take a parameter
+* when they are expanded, and the bias seeds below from an operating point of band_dac and vtoi alone.
 
 * SUPPLIES
 Vdd VDD 0 {vdd + supply_step}
 Vbench bench 0 {vdd}
-* The band DAC has a supply of its own so that its group currents can be read.
-Vdac dac_supply VDD 0
 
 * BLOCKS
+* band_dac comes first, so that a mismatch sample draws the same DAC units as in the operating point deck.
+Xdac VDD 0 IBIAS sleep sleep_b bypass bypass_b dac0 dac1 dac2 dac3 dac4 dac5 pcoarse ncoarse band_dac
 Xvtoi VDD 0 VTUNE sleep sleep_b pfine nfine vtoi
-Xdac dac_supply 0 IBIAS sleep sleep_b bypass bypass_b dac0 dac1 dac2 dac3 dac4 dac5 pcoarse ncoarse band_dac
 Xring VDD 0 pcoarse ncoarse pfine nfine sleep sleep_b n3 ring
 Xbuffer VDD 0 n3 sleep sleep_b CLK_OUT div_in buffer
 Xprescaler VDD 0 div_in sleep sleep_b DIV_OUT prescaler
@@ -28,10 +28,13 @@ Xclk_load CLK_OUT bench clk_load
 Xdiv_load DIV_OUT bench div_load
 
 * CONTROLS
-* A 1 ns sleep pulse kicks the ring off its metastable operating point; the held bias rides through it.
-Vsleep sleep_source 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0)
-Rsleep sleep_source sleep 50
-Vwake wake_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 1.5n 0 1.6n {vdd})
-Rwake wake_source sleep_b 50
+Vsleep sleep 0 0
+Vwake sleep_b 0 {vdd}
 Vbypass bypass 0 0
 Vbypass_b bypass_b 0 {vdd}
+
+* START
+* The full core has no reliable operating point of its own (gmin stepping lands on a state with the
+* reference collapsed), so the bias nodes are seeded and n3 is held low for the operating point only.
+.ic v(IBIAS)={seed_ibias} v(xdac.ref_gate)={seed_ibias} v(xdac.master)={seed_pcoarse} v(pcoarse)={seed_pcoarse}
+.ic v(xdac.ndiode)={seed_ncoarse} v(ncoarse)={seed_ncoarse} v(pfine)={seed_pfine} v(nfine)={seed_nfine} v(n3)=0

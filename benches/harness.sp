@@ -18,7 +18,7 @@ Cpin pin 0 5p
 
 * 32 MHz reference, 200 ps edges through 50 Ohm; ref_on = 0 stops it
 .subckt ref_source pin
-Vref source 0 pulse(0 {vdd * ref_on} 1n 200p 200p 15.425n 31.25n)
+Vref source 0 pulse(0 {vdd * ref_on} 2.5n 200p 200p 15.425n 31.25n)
 Rout source pin 50
 .ends
 

@@ -1,13 +1,13 @@
 veecal power-down current with REF running
 .include benches/whole_stimulus.sp
-.param pd_at_start=1 rail_start=0.9 div_state=0
 
 * Switched rails and the divider's last state are forced at the start of sleep.
 .ic v(xdut.xbuffer.vbuf)={rail_start} v(xdut.xprescaler.vpre)={rail_start}
+.ic v(xdut.xring.rail_p)={rail_start} v(xdut.xring.rail_d)={rail_start} v(xdut.xring.rail_n)={rail_start}
 .ic v(xdut.xprescaler.q4)={vdd * div_state} v(xdut.xprescaler.o1)={vdd * (1 - div_state)}
 
 .save i(Vdd) i(Vibias) v(IBIAS)
-.tran 10p 3u
+.tran 1n 3u 0 1n
 
 .control
 set num_threads=1
@@ -27,7 +27,7 @@ let worst = case_ua
 end
 end
 end
-meas tran vbias find v(IBIAS) at=3u
+meas tran vbias find v(IBIAS) at=2.99u
 let ibias_ua = ibias * 1e6
 echo "idd_ua = $&worst"
 echo "ibias_ua = $&ibias_ua"

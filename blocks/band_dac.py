@@ -6,13 +6,13 @@ import sys
 
 UNIT_W = 0.5                # DAC and reference unit, nfet_01v8
 UNIT_L = 4
-REF_UNITS = 25              # IBIAS / REF_UNITS is the unit current
-BASE_UNITS = 36             # always-on units under code 0
-MASTER_UNITS = 2            # PMOS master units; a ring stage side has 8
+REF_UNITS = 24              # IBIAS / REF_UNITS is the unit current
+BASE_UNITS = 40             # always-on units under code 0, 2.58 times range to code 63
+MASTER_UNITS = 2            # PMOS master units, each a ring coarse unit
 COPY_UNITS = 1              # copy and NMOS diode units, half the master current
 REF_HOLD = (4, 0.15)        # hold switch on the DAC gate line, w and l
 HOLD_PULLUP = (0.42, 4)     # hold driver pull-up, w and l
-HOLD_DELAY_CAP = (4, 2.5)   # MOS capacitor on the hold driver output, w and l
+HOLD_DELAY_CAP = (4, 1.5)   # MOS capacitor on the hold driver output, w and l
 REF_CAP = 22                # side of a MIM square on the DAC gate line, um, 0 for none
 HEADER_W = 8                # master and copy headers, pfet_01v8_hvt
 FOOT = (8, 0.5)             # NMOS diode footer scaled from two copy units, w and l
@@ -64,7 +64,7 @@ def netlist():
             "low threshold for ss_cold, off at -0.75 V gate-source in sleep"),
         "",
         "* HOLD SWITCH DRIVER",
-        "* The hold switch opens at once on sleep but closes 30 to 50 ns after release, once the diode",
+        "* The hold switch opens at once on sleep but closes 15 to 40 ns after release, once the diode",
         "* has sunk the IBIAS pin charge and the units are back in saturation. Closed at once, it let",
         "* that charge onto the gate line and put a 40 mV bump on it.",
         mos("XMhold_up", "hold_gate", "sleep", "vdd", "vdd", "pfet_01v8_hvt", *HOLD_PULLUP,
@@ -72,7 +72,7 @@ def netlist():
         mos("XMhold_down", "hold_gate", "sleep", "vss", "vss", "nfet_01v8", 0.42, 0.15,
             "opens the hold switch at once"),
         mos("XMhold_delay", "vss", "hold_gate", "vss", "vss", "nfet_01v8", *HOLD_DELAY_CAP,
-            "about 90 fF"),
+            "about 50 fF"),
     ]
     if REF_CAP:
         lines.append(mim("XCref", "ref_gate", "vss", REF_CAP)
@@ -80,7 +80,7 @@ def netlist():
 
     lines += ["", "* BASE GROUP"]
     for index in range(BASE_UNITS):
-        note = f"{BASE_UNITS} units, about half the current at code 32" if index == 0 else ""
+        note = f"{BASE_UNITS} units: ff_hot lands near code 7 and ss_cold near 57" if index == 0 else ""
         lines.append(unit(f"XMbase{index:02d}", "dac_out", "ref_gate", "dac_foot", note))
 
     for bit in range(6):
@@ -113,7 +113,7 @@ def netlist():
             HEADER_W * COPY_UNITS / MASTER_UNITS, 0.15),
     ]
     for index in range(MASTER_UNITS):
-        note = f"ring stage side has 8 units, gm 0.2 mS at code 32" if index == 0 else ""
+        note = "ring coarse unit, gm 0.2 mS for the pair at code 32" if index == 0 else ""
         lines.append(mos(f"XMmaster{index}", "master", "master", "master_src", "vdd",
                          "pfet_01v8_lvt", master_w, 0.35, note))
     for index in range(COPY_UNITS):
@@ -121,7 +121,7 @@ def netlist():
         lines.append(mos(f"XMcopy{index}", "ndiode", "master", "copy_src", "vdd",
                          "pfet_01v8_lvt", master_w, 0.35, note))
     for index in range(COPY_UNITS):
-        note = "ring stage side has 8 units" if index == 0 else ""
+        note = "ring coarse unit at the master current density" if index == 0 else ""
         lines.append(mos(f"XMndiode{index}", "ndiode", "ndiode", "ndiode_foot", "vss",
                          "nfet_01v8", 0.75, 0.35, note))
     lines.append(mos("XMndiode_foot", "ndiode_foot", "sleep_b", "vss", "vss", "nfet_01v8",
@@ -154,7 +154,7 @@ def netlist():
             mos(f"XMdummy_{side}p", line, "bypass", line, "vdd", "pfet_01v8_lvt", BYPASS_P[0] / 2, BYPASS_P[1]),
         ]
         if side == "p":
-            lines += ["* The taps are bypassed too. The resistor's own 140 fF to substrate would otherwise",
+            lines += ["* The taps are bypassed too. The resistor's own capacitance to substrate would otherwise",
                       "* settle through 4 MOhm and leave a 60 ns tail after every step."]
         for index in range(1, FILTER_R_PARTS):
             tap = f"{side}filter{index}"

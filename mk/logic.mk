@@ -2,19 +2,22 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-LOGIC_BUILD := build/logic
+LOGIC_SOURCES := rtl/veecal_logic.sv syn/synth.tcl syn/write_spice.py
 
-.PHONY: logic-netlist logic-test
+.PHONY: logic-build logic-netlist logic-test
 
-logic-netlist: blocks/veecal_logic.sp
+# The netlist is built under build/ and copied into blocks/ on request, so the committed copy can be
+# compared with a fresh build.
+logic-build: build/logic/veecal_logic.sp
+
+logic-netlist: build/logic/veecal_logic.sp
+	cp $< blocks/veecal_logic.sp
 
 # yosys-abc writes its temporary files under TMPDIR.
-$(LOGIC_BUILD)/veecal_logic.json $(LOGIC_BUILD)/veecal_logic_syn.v &: rtl/veecal_logic.sv syn/synth.tcl
-	mkdir -p $(LOGIC_BUILD)
-	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/yosys.log -c syn/synth.tcl
+build/logic/veecal_logic.sp: $(LOGIC_SOURCES)
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c syn/synth.tcl
+	python3 syn/write_spice.py build/logic/veecal_logic.json $@
 
-blocks/veecal_logic.sp: $(LOGIC_BUILD)/veecal_logic.json syn/write_spice.py
-	python3 syn/write_spice.py $< $@
-
-logic-test: $(LOGIC_BUILD)/veecal_logic_syn.v blocks/veecal_logic.sp
+logic-test: build/logic/veecal_logic.sp
 	python3 tests/logic/run.py

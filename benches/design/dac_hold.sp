@@ -1,6 +1,6 @@
 held bias drift over a 10 ms sleep and the restore that follows
 .param code=32 vtune=0.9 nbypass=4
-.param t_sleep=300n t_wake=10.3m t_stop=10.3004m
+.param t_sleep=300n t_wake=10.3m
 .param t_open={t_wake + (2 + nbypass)*31.25n}
 .include benches/harness.sp
 .include blocks/vtoi.sp
@@ -55,7 +55,6 @@ set num_threads=1
 save v(vdd) v(out) v(pcoarse) v(ncoarse) v(xdac.ref_gate) i(vdd) @m.xibias.xmo.msky130_fd_pr__pfet_01v8[id]
 tran 5p 10.3004m 0 2u
 let half = 0.5*v(vdd)[0]
-let t_wake = 10.3m
 
 * FREQUENCY BEFORE SLEEP
 meas tran before_a when v(out)=$&half rise=1 td=200n

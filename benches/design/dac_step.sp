@@ -1,6 +1,6 @@
 ring frequency settling after a full band code step with the filter bypassed
 .param vtune=0.9
-.param t_up=300n t_down=700n t_stop=1.1u
+.param t_up=300n t_down=700n
 .include benches/harness.sp
 .include blocks/vtoi.sp
 .include blocks/band_dac.sp

@@ -1,6 +1,6 @@
 coarse bias restore after a sleep with the filter bypassed from release
 .param code=32 vtune=0.9 drift_mv=0 nbypass=4
-.param t_sleep=300n t_wake=2.3u t_stop=2.7u
+.param t_sleep=300n t_wake=2.3u
 .param t_open={t_wake + (2 + nbypass)*31.25n}
 .include benches/harness.sp
 .include blocks/vtoi.sp

@@ -49,12 +49,17 @@ def run(bench, design):
 
 def main():
     os.makedirs(BUILD, exist_ok=True)
-    designs = sys.argv[1:] or list(DESIGNS)
+    arguments = sys.argv[1:]
+    # The sign-off reset row runs the reset test alone and takes only its unknown count.
+    reset_only = "--reset-only" in arguments
+    arguments = [argument for argument in arguments if argument != "--reset-only"]
+    designs = arguments or list(DESIGNS)
+    benches = ["reset_tb"] if reset_only else BENCHES
     failures = 0
     unknowns = 0
     broken = 0
     for design in designs:
-        for bench in BENCHES:
+        for bench in benches:
             failed, bench_unknowns, summary = run(bench, design)
             print(f"{bench} on {design}: {summary}")
             if failed is None:
@@ -64,7 +69,8 @@ def main():
                 unknowns = max(unknowns, bench_unknowns)
 
     # A bench that could not run counts as one failure and leaves the unknown count open.
-    print(f"failures = {failures + broken}")
+    if not reset_only:
+        print(f"failures = {failures + broken}")
     if broken == 0:
         print(f"reset_unknowns = {unknowns}")
     return 1 if failures or broken else 0

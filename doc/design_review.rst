@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed twice before design work started. Each finding below is one that held for the plan,
+with the failing case, its severity, what was done about it and the test or run that covers it. "Pending"
+names the part that will bring the test, and the item stands in ``signoff/pending`` until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Every starving device copied the 20 uA reference and the mirror masters, so their relative noise went
+       straight into frequency (about -80 dBc/Hz at 1 MHz against -86).
+     - Serious
+     - Starving current split into a coarse part from the band DAC, filtered below 100 kHz and held in sleep,
+       and a fine part from vtoi with its own starving devices. The filter is 1 MOhm and 4 pF per line
+       (40 kHz).
+     - Pending: the noise bench (.noise of a biased stage with its coarse chain and of vtoi) comes with the
+       model.
+   * - R2
+     - The REF input cell and the clock gate switched at 32 MHz in sleep, about 1.2 uA at ff_hot.
+     - Serious
+     - The first cell on REF is an and2b_2 that PD forces low.
+     - ``sleep`` bench: REF running against REF stopped (``idd_ref_stopped_ua``); logic bench checks that the
+       gated REF has no edge in sleep.
+   * - R3
+     - With the buffer and prescaler rails off, CLK_OUT and DIV_OUT drift through mid-rail into always-on
+       inputs.
+     - Serious
+     - PD-driven NMOS clamps on CLK_OUT and DIV_OUT. Nothing always-on reads any other switched node.
+     - ``sleep`` bench starts the switched rails at 0.3, 0.9 and 1.5 V with both divider states.
+   * - R4
+     - An ideal 20 uA source drove the open IBIAS pin to tens of volts or into VDD, and the collapsed
+       reference took up to 700 ns to recharge.
+     - Serious
+     - Benches feed IBIAS from a kit PMOS mirror with about 0.9 MOhm and 0.5 pF. In sleep the pin switch opens
+       and the reference gate is held on 1 pF.
+     - ``sleep`` bench prints I(VDD), I(IBIAS) and V(IBIAS); ``wake`` bench sleeps 2 us before release.
+   * - R5
+     - Model error and DNL had no room in the 1.5% search error budget.
+     - Serious
+     - Budget split into half a step with DNL, one count and 0.2% model error.
+     - Pending: the calibration bench comes with the band search and the model.
+   * - R6
+     - A pfet_01v8 master left the vtoi NMOS out of saturation at ss_cold, so the upper half-span collapsed.
+     - Serious
+     - pfet_01v8_lvt masters and starving devices, with high-threshold sleep switches in series.
+     - vtoi DC sweep at ss_cold (design bench ``ring_vtoi_dc``); ``tuning`` bench prints both half-spans.
+   * - R7
+     - A span given as a total passes 7% below and 3% above 0.9 V, which fails for a band 1.5% low.
+     - Moderate
+     - Each half-span must be at least 5% at every corner.
+     - ``tuning`` bench prints f at 0.6, 0.9 and 1.2 V and both half-spans.
+   * - R8
+     - The count's hand-back to the REF domain made the search 262 cycles.
+     - Moderate
+     - 28-cycle windows and a 3-cycle hand-back, 239 cycles in all.
+     - Pending: the cocotb search bench comes with the band search.
+   * - R9
+     - A reset in sleep never started a search, and a CAL in sleep was lost.
+     - Moderate
+     - A search-pending flag set by reset and by CAL on its own edge, cleared by BAND_LOAD.
+     - Logic bench: reset in sleep, CAL in sleep, BAND_LOAD after reset, PD released at eight REF phases.
+   * - R10
+     - Every whole-circuit bench would have simulated a full search.
+     - Serious
+     - BAND_LOAD sets the band and DONE at once, in sleep too.
+     - Every whole-circuit bench loads its band with BAND_LOAD through the logic cells.
+   * - R11
+     - Overlap is least at ss_cold, where the mismatch run was not planned, and the worst transition moves
+       with mismatch.
+     - Moderate
+     - 20 samples at tt and ss_cold, the worst transition of each sample found from its DC group currents.
+     - ``overlap`` bench; the worst-transition code has unit tests with a planted +50% unit in the 16 group.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A held coarse line leaks in a long sleep (10 ms at ff_hot), so the ring wakes several percent off and
+       recovers only through the slow filter. A 2 us bench hides the drift.
+     - Serious
+     - PD holds ``bypass`` asserted through sleep and for N_BYPASS cycles after release, so the held
+       capacitors reconnect to the running masters through the bypass path at once.
+     - ``wake`` bench compares every period after release with the settled frequency before sleep. A
+       wake from the drifted voltages of a 10 ms sleep is not run yet (pending).
+   * - S2
+     - The band DAC range was sized between ss_cold and ff_hot, but slow silicon at 1.89 V and fast silicon
+       at 1.71 V need more range.
+     - Serious
+     - None yet.
+     - Pending: the crossing runs (ss at 1.89 V and -20 C, ff at 1.71 V and 85 C) belong to corner closure.
+   * - S3
+     - After power-up in sleep the first search window opens before the bias has charged, so the MSB is
+       decided on a dead ring.
+     - Serious
+     - Rule for the band search: after reset or PD release, the search waits for the bias to settle from
+       empty capacitors before its first window.
+     - Pending: the band search.
+   * - S4
+     - DONE left high from before sleep tells the synthesizer to close its loop while a requested search is
+       still to run.
+     - Moderate
+     - DONE is the complement of the pending flag, so a CAL edge in sleep drops DONE at once with REF gated.
+     - Logic bench: CAL in sleep with REF gated.
+   * - S5
+     - BAND_LOAD in sleep was either lost (clocked) or changed the code under the old held bias.
+     - Moderate
+     - The band register is a set of kit latches, transparent while BAND_LOAD is high, so a load in sleep
+       takes effect with REF stopped. The bypass asserted through sleep settles the new code's bias after
+       release.
+     - Logic bench: load in sleep followed by wake-up. A whole-circuit run of this sequence is pending.

@@ -1,0 +1,300 @@
+"""Command benches: each seeds the bias from an operating point of band_dac and vtoi, runs its decks and
+prints the figures that the sign-off rows read."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from veecal import measure, search
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BENCHES = ROOT / "benches"
+RUN_SECONDS = 1800
+SEEDS = ("seed_ibias", "seed_pcoarse", "seed_ncoarse", "seed_pfine", "seed_nfine")
+RESET_CODE = 32
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def supply():
+    return float(environment("SIGNOFF_VDD"))
+
+
+# DECKS
+
+def deck_text(template, parameters, control=None, tran=None):
+    """The template with the corner's header and cells in front and the parameters before its body.
+
+    Subcircuits take a parameter when they are expanded, so the parameters must lead. A control block or
+    a .tran line given here replaces the template's own.
+    """
+    lines = Path(template).read_text().splitlines()
+    if control is not None:
+        start = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
+        stop = next(i for i, line in enumerate(lines) if line.strip().lower() == ".endc")
+        lines = lines[:start + 1] + control.strip().splitlines() + lines[stop:]
+    if tran is not None:
+        lines = [f".tran {tran}" if line.lower().startswith(".tran") else line for line in lines]
+    head = [lines[0],
+            f".include {environment('SIGNOFF_HEADER')}",
+            f".include {environment('SIGNOFF_NETLIST')}",
+            f".include {KIT_CELLS}",
+            ".param " + " ".join(f"{name}={value}" for name, value in parameters.items())]
+    return "\n".join(head + lines[1:]) + "\n"
+
+
+def simulate(template, folder, parameters, control=None, tran=None):
+    """Run one deck in its own folder; return the figures it printed and the folder."""
+    folder = Path(environment("SIGNOFF_DIR")) / folder
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck_text(template, parameters, control, tran))
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath {ROOT} )\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=RUN_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder.name}: ngspice ran past {RUN_SECONDS} s") from None
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    failed = re.search(r"^\s*(error|.*timestep too small)", result.stdout + result.stderr,
+                       re.IGNORECASE | re.MULTILINE)
+    if result.returncode != 0 or failed:
+        raise SimulationError(f"{folder.name}: ngspice failed, see {folder / 'run.log'}")
+    figures = {name: float(value)
+               for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+    return figures, folder
+
+
+def name_of(**parameters):
+    return "_".join(f"{key}{value}" for key, value in parameters.items())
+
+
+def bias_seeds(code, vtune, supply_step=0.0):
+    parameters = {"code": code, "vtune": vtune, "supply_step": supply_step}
+    figures, _ = simulate(BENCHES / "bias_op.sp", "bias_" + name_of(**parameters), parameters)
+    missing = [seed for seed in SEEDS if seed not in figures]
+    if missing:
+        raise SimulationError(f"the bias operating point printed no {missing}")
+    return {seed: figures[seed] for seed in SEEDS}
+
+
+def read_clock(folder, names=("v(clk_out)",)):
+    return measure.read_wrdata(folder / "wave.txt", list(names))
+
+
+def core_frequency(code, vtune, supply_step=0.0):
+    parameters = {"code": code, "vtune": vtune, "supply_step": supply_step}
+    parameters.update(bias_seeds(code, vtune, supply_step))
+    _, folder = simulate(BENCHES / "core_run.sp", "core_" + name_of(code=code, vtune=vtune,
+                                                                   supply=supply_step), parameters)
+    wave = read_clock(folder)
+    return measure.frequency(wave["time"], wave["v(clk_out)"], supply() / 2)
+
+
+def whole_parameters(code, vtune, **more):
+    """Whole-circuit parameters; the operating point is taken in reset, so the seeds are code 32's."""
+    parameters = {"code": code, "vtune": vtune, "supply_step": 0, "ref_on": 1, "pd_at_start": 0,
+                  "t_sleep": 1, "t_wake": 2}
+    parameters.update(more)
+    parameters.update(bias_seeds(RESET_CODE, vtune))
+    return parameters
+
+
+def whole_run(code, vtune, tran=None, template="whole_circuit.sp", **more):
+    return simulate(BENCHES / template, name_of(whole=code, vtune=vtune),
+                    whole_parameters(code, vtune, **more), tran=tran)
+
+
+def report(line):
+    print(f"# {line}", flush=True)
+
+
+# SEARCH
+
+def trim_search():
+    """Band search with the logic's rules, each window a core run at 0.9 V tuning."""
+    frequencies = {}
+
+    def count(code):
+        frequencies[code] = core_frequency(code, 0.9)
+        value = search.window_count(frequencies[code])
+        report(f"trial code {code}: {frequencies[code] / 1e9:.4f} GHz, count {value}")
+        return value
+
+    return search.band_search(count), frequencies
+
+
+# BENCHES
+
+def bench_whole(arguments):
+    result, _ = trim_search()
+    figures, folder = whole_run(result.code, 0.9)
+    wave = read_clock(folder)
+    print(f"band = {result.code}")
+    print(f"fault = {int(result.fault)}")
+    print(f"f_out_ghz = {measure.frequency(wave['time'], wave['v(clk_out)'], supply() / 2) / 1e9:.5f}")
+
+
+def bench_power(arguments):
+    result, _ = trim_search()
+    figures, folder = whole_run(result.code, 0.9)
+    if "active_mw" not in figures:
+        raise SimulationError("the whole-circuit run printed no active_mw")
+    wave = read_clock(folder)
+    print(f"band = {result.code}")
+    print(f"f_out_ghz = {measure.frequency(wave['time'], wave['v(clk_out)'], supply() / 2) / 1e9:.5f}")
+    print(f"active_mw = {figures['active_mw']:.4f}")
+
+
+def bench_freerun(arguments):
+    # Band 32 is the reset code, so the run starts settled and is measured before the bypass opens.
+    _, folder = whole_run(RESET_CODE, 0.9, tran="10p 60n 10n 200p")
+    wave = read_clock(folder)
+    print(f"f_ghz = {measure.frequency(wave['time'], wave['v(clk_out)'], supply() / 2) / 1e9:.5f}")
+
+
+def bench_divide(arguments):
+    code = int(float(os.environ.get("SIGNOFF_CODE", os.environ.get("SIGNOFF_code", "nan"))))
+    vtune = float(os.environ.get("SIGNOFF_VTUNE", os.environ.get("SIGNOFF_vtune", "nan")))
+    # The bypass after reset has brought the new code within about 1% by 60 ns; an edge count needs no more.
+    _, folder = whole_run(code, vtune, tran="10p 160n 60n 200p")
+    wave = read_clock(folder, ("v(clk_out)", "v(div_out)"))
+    level = supply() / 2
+    ratio = measure.divide_ratio(wave["time"], wave["v(clk_out)"], wave["v(div_out)"], level)
+    print(f"f_ghz = {measure.frequency(wave['time'], wave['v(clk_out)'], level) / 1e9:.5f}")
+    print(f"ratio = {ratio:.4f}")
+    print(f"ratio_error_pct = {abs(ratio / 16 - 1) * 100:.4f}")
+
+
+def bench_tuning(arguments):
+    result, frequencies = trim_search()
+    f_mid = frequencies.get(result.code) or core_frequency(result.code, 0.9)
+    f_low = core_frequency(result.code, 0.6)
+    f_high = core_frequency(result.code, 1.2)
+    low_span, high_span = measure.half_spans_pct(f_low, f_mid, f_high)
+    print(f"band = {result.code}")
+    print(f"fault = {int(result.fault)}")
+    print(f"f_low_ghz = {f_low / 1e9:.5f}")
+    print(f"f_mid_ghz = {f_mid / 1e9:.5f}")
+    print(f"f_high_ghz = {f_high / 1e9:.5f}")
+    print(f"low_half_span_pct = {low_span:.3f}")
+    print(f"high_half_span_pct = {high_span:.3f}")
+
+
+GROUP_CODES = [0, 1, 2, 4, 8, 16, 32]
+
+GROUP_CONTROL = """
+set num_threads=1
+foreach code_value {codes}
+alterparam code = $code_value
+reset
+op
+let dac_current = -i(vdd)
+echo "dac_current_$code_value = $&dac_current"
+end
+""".format(codes=" ".join(str(code) for code in GROUP_CODES))
+
+
+def bench_overlap(arguments):
+    # Every run of a sample uses the same DAC netlist first in its deck, so the seeded draw is the same.
+    figures, _ = simulate(BENCHES / "bias_op.sp", "groups", {"code": 0, "vtune": 0.9, "supply_step": 0},
+                          control=GROUP_CONTROL)
+    try:
+        currents = [figures[f"dac_current_{code}"] for code in GROUP_CODES]
+    except KeyError as missing:
+        raise SimulationError(f"the operating points printed no {missing}") from None
+    groups = [current - currents[0] for current in currents[1:]]
+    worst = measure.worst_transition(currents[0], groups)
+    report("group currents (uA): " + ", ".join(f"{group * 1e6:.4f}" for group in groups))
+    bands = [(core_frequency(code, 0.6), core_frequency(code, 1.2)) for code in (worst, worst + 1)]
+    print(f"worst_code = {worst}")
+    print(f"worst_pct = {measure.overlap_pct(*bands):.3f}")
+
+
+def bench_pushing(arguments):
+    step = 0.05
+    high = core_frequency(RESET_CODE, 0.9, step)
+    low = core_frequency(RESET_CODE, 0.9, -step)
+    print(f"f_high_supply_ghz = {high / 1e9:.5f}")
+    print(f"f_low_supply_ghz = {low / 1e9:.5f}")
+    print(f"ghz_per_v = {abs(high - low) / (2 * step) / 1e9:.4f}")
+
+
+WAKE_CODE = 40
+T_SLEEP = 240e-9
+T_WAKE = 2240e-9
+BEFORE = (195e-9, 238e-9)
+
+
+def band_code(wave, time):
+    index = int(np.searchsorted(wave["time"], time))
+    bits = [wave[f"v(band{bit})"][index] > supply() / 2 for bit in range(6)]
+    return sum(1 << bit for bit, high in enumerate(bits) if high)
+
+
+def bench_wake(arguments):
+    _, folder = simulate(BENCHES / "wake.sp", "wake",
+                         whole_parameters(WAKE_CODE, 0.9, t_sleep=T_SLEEP, t_wake=T_WAKE))
+    names = ["v(clk_out)"] + [f"v(band{bit})" for bit in range(6)]
+    wave = read_clock(folder, names)
+    level = supply() / 2
+    before = measure.frequency(wave["time"], wave["v(clk_out)"], level, *BEFORE)
+    release = T_WAKE + 0.1e-9
+    settle = measure.settle_time(wave["time"], wave["v(clk_out)"], level, release, before, 0.005)
+    code_before = band_code(wave, BEFORE[1])
+    code_after = band_code(wave, wave["time"][-1])
+    if code_before != WAKE_CODE:
+        raise SimulationError(f"band {code_before} before sleep, {WAKE_CODE} was loaded")
+    print(f"f_before_ghz = {before / 1e9:.5f}")
+    print(f"band_before = {code_before}")
+    print(f"band_after = {code_after}")
+    print(f"settle_ns = {settle * 1e9:.2f}")
+    print(f"code_changes = {bin(code_before ^ code_after).count('1')}")
+
+
+def bench_sleep(arguments):
+    figures, _ = simulate(BENCHES / "sleep.sp", "sleep",
+                          whole_parameters(RESET_CODE, 0.9, pd_at_start=1, rail_start=0.9, div_state=0))
+    for name in ("idd_ua", "ibias_ua", "vbias_v", "idd_ref_stopped_ua"):
+        if name not in figures:
+            raise SimulationError(f"the sleep deck printed no {name}")
+        print(f"{name} = {figures[name]:.5g}")
+
+
+COMMANDS = {
+    "whole": bench_whole, "power": bench_power, "freerun": bench_freerun, "divide": bench_divide,
+    "tuning": bench_tuning, "overlap": bench_overlap, "pushing": bench_pushing, "wake": bench_wake,
+    "sleep": bench_sleep,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(COMMANDS))
+    arguments = parser.parse_args(argv)
+    try:
+        COMMANDS[arguments.bench](arguments)
+    except (SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

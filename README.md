@@ -1,0 +1,74 @@
+# veecal
+
+veecal is a power-gated, self-calibrating ring VCO hard macro for the 2.4 GHz synthesizer of a Bluetooth-
+and Zigbee-class radio, on SKY130 at 1.8 V. A three-stage current-starved inverter ring runs from two
+starving currents in parallel. The coarse current comes from a 6-bit band DAC on the 20 uA bias input, is
+low-pass filtered below 100 kHz and held on its capacitors through sleep. The fine current comes from the
+V-to-I tuning converter (vtoi) and is not filtered, so the tuning port stays fast. The band code lives in
+always-on logic, so wake-up needs no new search.
+
+This is the first cut: every analog block is transistors, the logic that the circuit needs to run is
+synthesised onto kit cells, and the whole circuit runs at typical. The band search, the Python model, the
+core layout and the datasheet come later.
+
+```
+ IBIAS -> reference diode -[hold]-> band_dac (base + 63 units) -> coarse master -[RC filter, hold, bypass]-> pcoarse, ncoarse -+
+ VTUNE -> vtoi (LVT NMOS, poly degeneration) -> fine master ----------------------------------------------> pfine, nfine -----+
+                                                                                                                               v
+                                               ring: 3 stages, coarse and fine starving devices in parallel, LVT inverters
+                                               n3 -> buffer -> CLK_OUT (clamped low in sleep)
+                                                        +---> prescaler TSPC /16 -> DIV_OUT (clamped low in sleep)
+ REF -> PD-forced gate -> logic: band latches, BAND_LOAD, pending flag, PD synchroniser, bypass count -> BAND, DONE, FAULT
+ PD  -> kit buffers -> sleep, sleep_b (never through a flop); PD also forces bypass on and the DAC bits off
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| VTUNE | analog in | tuning voltage, specified 0.6 to 1.2 V |
+| IBIAS | analog in | 20 uA into the pin |
+| REF | digital in | 32 MHz reference |
+| RST_N | digital in | active-low reset; band 32, search pending |
+| PD | digital in | 1 = sleep |
+| CAL | digital in | rising edge requests a search (captured in sleep too) |
+| BAND_IN[5:0], BAND_LOAD | digital in | manual band; the band latches are transparent while BAND_LOAD is high |
+| CLK_OUT | digital out | VCO output |
+| DIV_OUT | digital out | CLK_OUT / 16 |
+| BAND[5:0], DONE, FAULT | digital out | band code, no search pending, search fault (tied low until the search exists) |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs the sign-off tool `signoff` on the PATH, with ngspice, Yosys (with read_slang) and Icarus
+Verilog, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off; the first cut ends on `SIGNOFF OPEN`, with every open item listed in `signoff/pending`.
+
+The main job runs the band search on the transistors at typical and then the whole circuit, with its logic
+cells, at the chosen band, and prints the frequency, power and band:
+
+    make whole
+
+The tests are the project's unit tests, the logic benches in Icarus and the whole sign-off run:
+
+    make test
+
+`make sim BENCH=wake CORNER=ff_hot` runs one bench at one corner while designing, and `make tables` sweeps
+the gm/ID and inverter delay tables that the sizes were taken from into `build/tables/`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| blocks/ | one SPICE subcircuit a block, the top level `veecal.sp` and the generated logic netlist |
+| rtl/, syn/, mk/ | the logic in SystemVerilog, its Yosys script and SPICE writer, and its make rules |
+| benches/ | the sign-off benches; `benches/design/` holds the block benches used while sizing |
+| veecal/ | measurement, band-search and command-bench code |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tools/ | the gm/ID and delay table sweep |
+| tests/ | unit tests of the measurement code and the logic benches |
+| doc/ | design review, design notes and CI timing |

@@ -18,9 +18,9 @@ alterparam rail_start = $start
 alterparam div_state = $state
 reset
 run
-meas tran idd avg i(Vdd) from=2u to=3u
-meas tran ibias avg i(Vibias) from=2u to=3u
-let case_ua = (ibias - idd) * 1e6
+meas tran idd_avg avg i(Vdd) from=2u to=3u
+meas tran ibias_avg avg i(Vibias) from=2u to=3u
+let case_ua = (ibias_avg - idd_avg) * 1e6
 echo "case rail $start divider $state: $&case_ua uA"
 if case_ua > worst
 let worst = case_ua
@@ -28,7 +28,7 @@ end
 end
 end
 meas tran vbias find v(IBIAS) at=2.99u
-let ibias_ua = ibias * 1e6
+let ibias_ua = ibias_avg * 1e6
 echo "idd_ua = $&worst"
 echo "ibias_ua = $&ibias_ua"
 echo "vbias_v = $&vbias"

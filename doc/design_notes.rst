@@ -29,6 +29,28 @@ Core
   input device went to 20/0.5 with 7 kOhm degeneration and the masters to two units, which keeps the
   master's |Vgs| at 0.94 V (limit 0.95 V) and gives +5.3%.
 
+- **Held lines leaked through wide hold switches.** Transmission gates of 4 and 8 um on the filter
+  capacitors let pcoarse drift +2.0 mV/us and ncoarse +2.8 mV/us at ff_hot, because with the bypass held
+  in sleep the master nodes float to vdd and the open gates sat across 0.7 to 0.9 V. The series hold
+  switches were removed. High-threshold headers, a long feed switch and footers now cut every path into
+  the master and NMOS-diode nodes, and each line holds together with its master through the closed
+  bypass (pcoarse +0.29 mV/ms at ff_hot).
+- **A pin switch disturbed the reference at both ends of sleep.** On entry the DAC gate line fell 47 mV as
+  the units went into triode, and on wake the 0.5 pF pin, charged to vdd, landed on it (7.4% off at 60 ns
+  after release). The reference diodes now sit on the pin with a footer that opens in sleep, and the DAC
+  gate line is a separate held line behind a hold switch that closes 15 to 40 ns after release.
+- **Slow bypass.** A standard-threshold bypass gate was 5.8 kOhm at mid-rail (45 ns time constant) and the
+  masters' gm is only 0.2 mS, so the first 4 pF filter did not settle in 4 REF cycles. The bypass is now an
+  LVT transmission gate of about 1 kOhm, the filter 2 pF with 4 MOhm in four segments, and the segment
+  taps are bypassed too, because the resistor's own capacitance to the substrate left a 60 ns tail.
+- **Bypass turn-off kick.** Opening the bypass put -0.9 to +1.5 mV on pcoarse. Half-size dummy switches on
+  the capacitor side cut it to -0.13 to +0.32 mV.
+- **BSIM check failure.** A pfet_01v8_hvt of L = 10 um stops the ss simulation with a negative Pclm. The
+  hold driver uses L = 4 um and a MOS capacitor instead.
+- **Band range short at ss_cold.** With the reworked ring, a base of 36 units at 0.8 uA left ss_cold needing
+  code 64.5. The base is now 40 units and the reference 24 units (0.83 uA a unit), a range of 2.58 from
+  code 0 to code 63.
+
 Output path
 -----------
 
@@ -63,11 +85,20 @@ Benches
 - **Fixed 10 ps steps made sleep as costly as oscillation.** 300 ns of sleep took 240 s. Steps are now
   bounded at 200 ps and set by the truncation error, so sleep runs take long steps.
 - **A supply ramp with inputs already high.** The first whole-circuit deck ramped VDD while BAND_IN sat at
-  1.8 V, which drove the unpowered logic through its input junctions. The benches now start at full supply
-  from an operating point taken in reset.
-- **Long start-up from empty filter capacitors.** Starting from a supply ramp, every whole-circuit run spent
-  its first 200 ns charging the filters. The operating point is now taken in reset with the band loaded, so
-  the run starts with the bias of code 32 and the bypass after reset settles the loaded code.
+  1.8 V, which drove the unpowered logic through its input junctions. The benches now start at full supply.
+- **No reliable operating point for the core.** With band_dac, vtoi, ring, buffer and prescaler together,
+  ngspice's gmin stepping ended on a state with the IBIAS pin at 1 mV, the reference collapsed and 16 mA
+  into band_dac, which is not a solution of the circuit. Removing any one block, or solving band_dac and
+  vtoi alone, gave the right point. Every bench now takes an operating point of band_dac and vtoi alone
+  at its code and tuning voltage and seeds the bias nodes of the full deck with it (``.ic``), with n3 held
+  low to start the ring. A power-up ramp instead was tried and is too slow for a bench: the 20 uA
+  reference charges the 0.5 pF pin and the 2.6 pF gate line in about 150 ns before the bias can settle.
+- **Start-up kick through the bypass.** With the bypass closed, the ring's start disturbs the masters and
+  the reference (IBIAS moved from 0.80 to 0.82 V) and f is up to 6% high for about 100 ns at tt. With the
+  filter in, the 4 MOhm resistors keep the kick out. Benches that load a band therefore measure after the
+  bypass has opened, and the search trials, which start with the filter in, match them.
+- **Measure names that shadow nodes.** A measure named ``ibias`` in the sleep deck hid the node IBIAS from
+  the next measure, which then failed. Measures now carry an ``_avg`` suffix.
 - **Parameters after the netlist were ignored.** A subcircuit takes a parameter when it is expanded, so a
   ``.param code`` placed after the band source left every trial at code 32. Every deck now sets its
   parameters before the stimulus is included.

@@ -163,8 +163,7 @@ def bench_power(arguments):
 
 
 def bench_freerun(arguments):
-    # Band 32 is the reset code, so the run starts settled and is measured before the bypass opens.
-    _, folder = whole_run(RESET_CODE, 0.9, tran="10p 60n 10n 200p")
+    _, folder = whole_run(RESET_CODE, 0.9)
     wave = read_clock(folder)
     print(f"f_ghz = {measure.frequency(wave['time'], wave['v(clk_out)'], supply() / 2) / 1e9:.5f}")
 
@@ -172,8 +171,8 @@ def bench_freerun(arguments):
 def bench_divide(arguments):
     code = int(float(os.environ.get("SIGNOFF_CODE", os.environ.get("SIGNOFF_code", "nan"))))
     vtune = float(os.environ.get("SIGNOFF_VTUNE", os.environ.get("SIGNOFF_vtune", "nan")))
-    # The bypass after reset has brought the new code within about 1% by 60 ns; an edge count needs no more.
-    _, folder = whole_run(code, vtune, tran="10p 160n 60n 200p")
+    # An edge count needs no settled bias: the ratio is taken while the bypass still moves the new code in.
+    _, folder = whole_run(code, vtune, tran="10p 120n 20n 200p")
     wave = read_clock(folder, ("v(clk_out)", "v(div_out)"))
     level = supply() / 2
     ratio = measure.divide_ratio(wave["time"], wave["v(clk_out)"], wave["v(div_out)"], level)

@@ -97,6 +97,10 @@ Benches
   the reference (IBIAS moved from 0.80 to 0.82 V) and f is up to 6% high for about 100 ns at tt. With the
   filter in, the 4 MOhm resistors keep the kick out. Benches that load a band therefore measure after the
   bypass has opened, and the search trials, which start with the filter in, match them.
+- **Dropped edge in the divider's first periods.** Started from an operating point, the TSPC stages'
+  dynamic nodes sit at values that no clock edge left there, and one of the first divided periods at tt
+  (code 0, 0 V tuning) held 15 input edges. The divide bench counts from 50 ns on. After a wake the logic
+  waits two REF cycles before it counts, which covers the same effect.
 - **Measure names that shadow nodes.** A measure named ``ibias`` in the sleep deck hid the node IBIAS from
   the next measure, which then failed. Measures now carry an ``_avg`` suffix.
 - **Parameters after the netlist were ignored.** A subcircuit takes a parameter when it is expanded, so a

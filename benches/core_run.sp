@@ -2,7 +2,7 @@ veecal core and output path at one band, bias from its operating point
 .include benches/core_stimulus.sp
 
 .save v(CLK_OUT) v(DIV_OUT)
-.tran 10p 40n 10n 200p
+.tran 10p 30n 8n 200p
 
 .control
 set num_threads=1

@@ -174,7 +174,7 @@ def bench_divide(arguments):
     # An edge count needs no settled bias, so the ratio is taken while the bypass still moves the new code
     # in. The TSPC stages start from an operating point of their dynamic nodes and may drop an edge in
     # their first periods, so the count starts at 50 ns.
-    _, folder = whole_run(code, vtune, tran="10p 150n 50n 200p")
+    _, folder = whole_run(code, vtune, tran="10p 110n 50n 200p")
     wave = read_clock(folder, ("v(clk_out)", "v(div_out)"))
     level = supply() / 2
     ratio = measure.divide_ratio(wave["time"], wave["v(clk_out)"], wave["v(div_out)"], level)

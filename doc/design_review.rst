@@ -22,8 +22,8 @@ First review
        straight into frequency (about -80 dBc/Hz at 1 MHz against -86).
      - Serious
      - Starving current split into a coarse part from the band DAC, filtered below 100 kHz and held in sleep,
-       and a fine part from vtoi with its own starving devices. The filter is 1 MOhm and 4 pF per line
-       (40 kHz).
+       and a fine part from vtoi with its own starving devices. The filter is 4 MOhm and 2 pF per line
+       (20 kHz).
      - Pending: the noise bench (.noise of a biased stage with its coarse chain and of vtoi) comes with the
        model.
    * - R2
@@ -42,8 +42,9 @@ First review
      - An ideal 20 uA source drove the open IBIAS pin to tens of volts or into VDD, and the collapsed
        reference took up to 700 ns to recharge.
      - Serious
-     - Benches feed IBIAS from a kit PMOS mirror with about 0.9 MOhm and 0.5 pF. In sleep the pin switch opens
-       and the reference gate is held on 1 pF.
+     - Benches feed IBIAS from a kit PMOS mirror with about 0.9 MOhm and 0.5 pF. In sleep a footer under the
+       reference diodes opens, so the pin rises to the source's supply without reaching the DAC, whose gate
+       line is held on 1 pF beside 1.6 pF of unit gates behind a hold switch.
      - ``sleep`` bench prints I(VDD), I(IBIAS) and V(IBIAS); ``wake`` bench sleeps 2 us before release.
    * - R5
      - Model error and DNL had no room in the 1.5% search error budget.

@@ -12,7 +12,7 @@ synthesised onto kit cells, and the whole circuit runs at typical. The band sear
 core layout and the datasheet come later.
 
 ```
- IBIAS -> reference diode -[hold]-> band_dac (base + 63 units) -> coarse master -[RC filter, hold, bypass]-> pcoarse, ncoarse -+
+ IBIAS -> reference diode -[hold]-> band_dac (base + 63 units) -> coarse master -[RC filter, bypass]---> pcoarse, ncoarse -+
  VTUNE -> vtoi (LVT NMOS, poly degeneration) -> fine master ----------------------------------------------> pfine, nfine -----+
                                                                                                                                v
                                                ring: 3 stages, coarse and fine starving devices in parallel, LVT inverters
@@ -41,21 +41,21 @@ core layout and the datasheet come later.
 ## Results
 
 All figures are from the schematic (no layout is extracted yet), made by the sign-off run
-`signoff run signoff/veecal.toml` that CI ran on a clean clone (doc/ci.rst gives its time). Each row
-is judged by signoff against the specification's limit; the whole list of rows and their status is in
-`build/signoff/veecal/spec/table.md` after a run.
+`signoff run signoff/veecal.toml` that `.ci/run` made on a clean clone on 2026-12-25 (doc/ci.rst gives
+its time). Each row is judged by signoff against the specification's limit, and the whole list of rows
+and their status is in `build/signoff/veecal/spec/table.md` after a run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | whole_in_window, f at the searched band, 0.9 V (GHz) | 2.40 to 2.48 | 2.447 (band 25) | | | met |
-| whole_divides, ratio error at codes 0/63, tuning 0/1.8 V (%) | at most 0.1 | DIVIDE_TT | DIVIDE_SS | DIVIDE_FF | DIVIDE_STATUS |
+| whole_divides, ratio error at codes 0/63, tuning 0/1.8 V (%) | at most 0.1 | 0 (1.60 to 2.99 GHz) | 0 (1.65 to 2.73 GHz) | 0 (1.58 to 3.17 GHz) | met |
 | free_running, band 32, 0.9 V (GHz) | reported | 2.510 | 2.270 | 2.711 | reported |
-| tuning_low, f at 0.6 V in the searched band (GHz) | at most 2.40 | 2.197 | 2.283 | 2.094 | met on the schematic |
-| tuning_high, f at 1.2 V in the searched band (GHz) | at least 2.48 | 2.628 | 2.566 | 2.674 | met on the schematic |
+| tuning_low, f at 0.6 V in the searched band (GHz) | at most 2.40 | 2.197 | 2.284 | 2.094 | met on the schematic |
+| tuning_high, f at 1.2 V in the searched band (GHz) | at least 2.48 | 2.628 | 2.567 | 2.674 | met on the schematic |
 | band searched at 0.9 V (transistor trim search) | codes 4 to 59 (plan) | 25 | 60 | 7 | ss_cold has 3 codes to spare |
-| half-spans below and above 0.9 V (%) | each at least 5 (plan) | 10.3 / 7.3 | 6.6 / 4.95 | 14.2 / 9.5 | ss_cold upper half short |
-| band_overlap, worst of 20 samples (%) | at least 50 | 97.49 | 97.38 | | met on the schematic |
-| supply_pushing at band 32 (GHz/V) | at most 1 (stretch) | 0.95 | 1.25 | 0.79 | missed at ss_cold |
+| half-spans below and above 0.9 V (%) | each at least 5 (plan) | 10.3 / 7.3 | 6.6 / 4.95 | 14.2 / 9.6 | ss_cold upper half short |
+| band_overlap, worst of 20 samples (%) | at least 50 | 97.48 | 97.39 | | met on the schematic |
+| supply_pushing at band 32 (GHz/V) | at most 1 (stretch) | 0.94 | 1.25 | 0.79 | missed at ss_cold |
 | wake_time after 2 us of sleep (ns) | at most 100 | 18.5 | 3.0 | 31.1 | met |
 | wake_code_held (bits) | 0 | 0 | 0 | 0 | met |
 | powerdown_current (uA) | at most 2 | | | 0.020 | met |

@@ -116,9 +116,9 @@ def whole_parameters(code, vtune, **more):
     return parameters
 
 
-def whole_run(code, vtune, tran=None, template="whole_circuit.sp", **more):
-    return simulate(BENCHES / template, name_of(whole=code, vtune=vtune),
-                    whole_parameters(code, vtune, **more), tran=tran)
+def whole_run(code, vtune, tran=None):
+    return simulate(BENCHES / "whole_circuit.sp", name_of(whole=code, vtune=vtune),
+                    whole_parameters(code, vtune), tran=tran)
 
 
 def report(line):
@@ -144,7 +144,7 @@ def trim_search():
 
 def bench_whole(arguments):
     result, _ = trim_search()
-    figures, folder = whole_run(result.code, 0.9)
+    _, folder = whole_run(result.code, 0.9)
     wave = read_clock(folder)
     print(f"band = {result.code}")
     print(f"fault = {int(result.fault)}")

@@ -28,7 +28,5 @@ echo "seed_pcoarse = $&v(pcoarse)"
 echo "seed_ncoarse = $&v(ncoarse)"
 echo "seed_pfine = $&v(pfine)"
 echo "seed_nfine = $&v(nfine)"
-let dac_current = -i(vdd)
-echo "dac_current = $&dac_current"
 .endc
 .end

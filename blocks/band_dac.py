@@ -80,7 +80,7 @@ def netlist():
 
     lines += ["", "* BASE GROUP"]
     for index in range(BASE_UNITS):
-        note = f"{BASE_UNITS} units: ff_hot lands near code 7 and ss_cold near 57" if index == 0 else ""
+        note = f"{BASE_UNITS} units: the search lands on code 7 at ff_hot and 60 at ss_cold" if index == 0 else ""
         lines.append(unit(f"XMbase{index:02d}", "dac_out", "ref_gate", "dac_foot", note))
 
     for bit in range(6):

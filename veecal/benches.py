@@ -206,8 +206,8 @@ foreach code_value {codes}
 alterparam code = $code_value
 reset
 op
-let dac_current = -i(vdd)
-echo "dac_current_$code_value = $&dac_current"
+let supply_current = -i(vdd)
+echo "supply_current_$code_value = $&supply_current"
 end
 """.format(codes=" ".join(str(code) for code in GROUP_CODES))
 
@@ -217,9 +217,11 @@ def bench_overlap(arguments):
     figures, _ = simulate(BENCHES / "bias_op.sp", "groups", {"code": 0, "vtune": 0.9, "supply_step": 0},
                           control=GROUP_CONTROL)
     try:
-        currents = [figures[f"dac_current_{code}"] for code in GROUP_CODES]
+        currents = [figures[f"supply_current_{code}"] for code in GROUP_CODES]
     except KeyError as missing:
         raise SimulationError(f"the operating points printed no {missing}") from None
+    # vtoi draws the same at every code and the copy branch follows the DAC, so the differences are
+    # proportional to the group currents, which is all that the worst transition needs.
     groups = [current - currents[0] for current in currents[1:]]
     worst = measure.worst_transition(currents[0], groups)
     report("group currents (uA): " + ", ".join(f"{group * 1e6:.4f}" for group in groups))

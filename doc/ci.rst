@@ -9,8 +9,8 @@ the synthesised netlist, a fresh build of the logic netlist, and ``signoff run s
 Time
 ----
 
-The last run of ``.ci/run`` on a clean clone, with an empty HOME, on this 8-core machine took 26 min 52 s
-of wall time and 152 CPU minutes. The sign-off spec check took 1608 s of it; the rest is the Python
+The last run of ``.ci/run`` on a clean clone, with an empty HOME, on this 8-core machine took 29 min 25 s
+of wall time and 169 CPU minutes. The sign-off spec check took 1761 s of it; the rest is the Python
 install, the unit tests, the logic build and the Icarus benches. The run before it, with 40 ns core
 windows and a 100 ns divide window, took 31 min 21 s, over the 30-minute aim, so the windows were
 shortened to 22 ns and 60 ns.

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/veecal.toml
 
-.PHONY: all whole sim tables unit-test test signoff clean
+.PHONY: all whole sim tables layout unit-test test signoff clean
 
 all: logic-netlist
 
@@ -20,12 +20,19 @@ sim: logic-build
 tables:
 	$(PYTHON) tools/sizing_tables.py --out build/tables
 
+# LAYOUT
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py blocks/vtoi.sp blocks/band_dac.sp blocks/ring.sp
+	$(PYTHON) layout/core.py $@
+
 # TESTS
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic-build
+signoff: logic-build layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 test: unit-test logic-test signoff
 

@@ -1,6 +1,6 @@
 .include benches/harness.sp
 * The deck sets code, vtune and supply_step before this file, because subcircuits take a parameter
-* when they are expanded, and the bias seeds below from an operating point of band_dac and vtoi alone.
+* when they are expanded.
 
 * SUPPLIES
 Vdd VDD 0 {vdd + supply_step}
@@ -34,7 +34,6 @@ Vbypass bypass 0 0
 Vbypass_b bypass_b 0 {vdd}
 
 * START
-* The full core has no reliable operating point of its own (gmin stepping lands on a state with the
-* reference collapsed), so the bias nodes are seeded and n3 is held low for the operating point only.
-.ic v(IBIAS)={seed_ibias} v(xdac.ref_gate)={seed_ibias} v(xdac.master)={seed_pcoarse} v(pcoarse)={seed_pcoarse}
-.ic v(xdac.ndiode)={seed_ncoarse} v(ncoarse)={seed_ncoarse} v(pfine)={seed_pfine} v(nfine)={seed_nfine} v(n3)=0
+* Source stepping finds the bias (gminsteps 0 in the sign-off options); n3 is held low for the operating
+* point only, so the ring starts.
+.ic v(n3)=0

@@ -1,4 +1,5 @@
 veecal power-down current with REF running
+.param code=32 vtune=0.9 supply_step=0 ref_on=1 pd_at_start=1 t_sleep=1 t_wake=2 rail_start=0.9 div_state=0
 .include benches/whole_stimulus.sp
 
 * Switched rails and the divider's last state are forced at the start of sleep.

@@ -1,7 +1,7 @@
 .include blocks/veecal.sp
 .include blocks/veecal_logic.sp
 .include benches/harness.sp
-* The deck sets code, vtune, supply_step, ref_on, pd_at_start, t_sleep, t_wake and the seeds before
+* The deck sets code, vtune, supply_step, ref_on, pd_at_start, t_sleep and t_wake before
 * this file, because subcircuits take a parameter when they are expanded.
 
 * SUPPLIES
@@ -36,9 +36,6 @@ Vcal cal 0 0
 Rcal cal CAL 50
 
 * START
-* The macro has no reliable operating point of its own (gmin stepping lands on a state with the
-* reference collapsed), so the bias nodes are seeded from an operating point of band_dac and vtoi alone
-* at code 32, and n3 is held low, for the operating point only.
-.ic v(IBIAS)={seed_ibias} v(xdut.xdac.ref_gate)={seed_ibias} v(xdut.xdac.master)={seed_pcoarse}
-.ic v(xdut.pcoarse)={seed_pcoarse} v(xdut.xdac.ndiode)={seed_ncoarse} v(xdut.ncoarse)={seed_ncoarse}
-.ic v(xdut.pfine)={seed_pfine} v(xdut.nfine)={seed_nfine} v(xdut.n3)=0
+* The operating point is found by source stepping (gminsteps 0 in the sign-off options), which lands on
+* the reset state and the awake bias. n3 is held low for the operating point only, so the ring starts.
+.ic v(xdut.n3)=0

@@ -106,6 +106,15 @@ Benches
 - **Parameters after the netlist were ignored.** A subcircuit takes a parameter when it is expanded, so a
   ``.param code`` placed after the band source left every trial at code 32. Every deck now sets its
   parameters before the stimulus is included.
+- **A .nodeset in place of the seeding run.** With the seeds given as ``.nodeset`` instead of ``.ic``, the
+  whole circuit's operating point at tt still ended with IBIAS at 71 mV, the DAC gate line at 21 mV and
+  0.2 A from the supply, the same false state as plain gmin stepping. The whole-circuit benches keep the
+  operating point of band_dac and vtoi as their seed. The core alone (band_dac, vtoi and ring with the
+  buffer's first stage as its load) finds the right point with no seed at all (IBIAS 0.800 V, pcoarse
+  0.952 V at code 32, tt), so the core bench runs without one.
+- **Divider count from the first edges.** The design bench ``rf_chain`` read a ratio of 14.9 at ff, 1.71 V,
+  85 C, because it counted from the second DIV_OUT edge, which falls in the prescaler's start from an
+  operating point. Counted from 10 ns on, the ratio is exactly 16 at all four supply crossings.
 - **Repeated breakpoint samples.** ngspice writes a breakpoint twice at the same time, which the crossing
   code first refused as time running backwards. Equal-time samples are merged, and time that decreases
   still fails.

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from veecal import benches
+from veecal import benches, measure
 
 
 @pytest.fixture
@@ -53,13 +53,13 @@ def bits_wave(codes, times):
 
 
 @pytest.mark.parametrize("code", [0, 1, 32, 40, 63])
-def test_band_code_reads_each_bit(signoff_environment, code):
+def test_band_code_reads_each_bit(code):
     wave = bits_wave([code], [0.0])
-    assert benches.band_code(wave, 5e-9) == code
+    assert measure.band_code(wave, 5e-9, 0.9) == code
 
 
-def test_band_code_follows_time_both_orders(signoff_environment):
+def test_band_code_follows_time_both_orders():
     rising = bits_wave([9, 40], [0.0, 5e-9])
     falling = bits_wave([40, 9], [0.0, 5e-9])
-    assert benches.band_code(rising, 2e-9) == 9 and benches.band_code(rising, 8e-9) == 40
-    assert benches.band_code(falling, 2e-9) == 40 and benches.band_code(falling, 8e-9) == 9
+    assert measure.band_code(rising, 2e-9, 0.9) == 9 and measure.band_code(rising, 8e-9, 0.9) == 40
+    assert measure.band_code(falling, 2e-9, 0.9) == 40 and measure.band_code(falling, 8e-9, 0.9) == 9

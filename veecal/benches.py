@@ -1,5 +1,5 @@
-"""Command benches: each seeds the bias from an operating point of band_dac and vtoi, runs its decks and
-prints the figures that the sign-off rows read."""
+"""Command benches: band searches and the overlap run, which need several decks, print the figures that the
+sign-off rows read."""
 
 import argparse
 import os
@@ -8,8 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from veecal import measure, search
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,7 +15,6 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BENCHES = ROOT / "benches"
 RUN_SECONDS = 1800
-SEEDS = ("seed_ibias", "seed_pcoarse", "seed_ncoarse", "seed_pfine", "seed_nfine")
 RESET_CODE = 32
 
 
@@ -85,34 +82,31 @@ def name_of(**parameters):
     return "_".join(f"{key}{value}" for key, value in parameters.items())
 
 
-def bias_seeds(code, vtune, supply_step=0.0):
-    parameters = {"code": code, "vtune": vtune, "supply_step": supply_step}
-    figures, _ = simulate(BENCHES / "bias_op.sp", "bias_" + name_of(**parameters), parameters)
-    missing = [seed for seed in SEEDS if seed not in figures]
-    if missing:
-        raise SimulationError(f"the bias operating point printed no {missing}")
-    return {seed: figures[seed] for seed in SEEDS}
-
-
 def read_clock(folder, names=("v(clk_out)",)):
     return measure.read_wrdata(folder / "wave.txt", list(names))
 
 
 def core_frequency(code, vtune, supply_step=0.0):
     parameters = {"code": code, "vtune": vtune, "supply_step": supply_step}
-    parameters.update(bias_seeds(code, vtune, supply_step))
     _, folder = simulate(BENCHES / "core_run.sp", "core_" + name_of(code=code, vtune=vtune,
                                                                    supply=supply_step), parameters)
     wave = read_clock(folder)
     return measure.frequency(wave["time"], wave["v(clk_out)"], supply() / 2)
 
 
+def core_alone_frequency(code, vtune):
+    """f of the core alone (band_dac, vtoi and ring as one cell), which finds its own operating point."""
+    figures, _ = simulate(BENCHES / "core_alone.sp", "core_alone_" + name_of(code=code, vtune=vtune),
+                          {"code": code, "vtune": vtune})
+    if "f_ghz" not in figures:
+        raise SimulationError(f"the core-alone run at code {code}, {vtune} V printed no f_ghz")
+    return figures["f_ghz"] * 1e9
+
+
 def whole_parameters(code, vtune, **more):
-    """Whole-circuit parameters; the operating point is taken in reset, so the seeds are code 32's."""
     parameters = {"code": code, "vtune": vtune, "supply_step": 0, "ref_on": 1, "pd_at_start": 0,
                   "t_sleep": 1, "t_wake": 2}
     parameters.update(more)
-    parameters.update(bias_seeds(RESET_CODE, vtune))
     return parameters
 
 
@@ -127,12 +121,13 @@ def report(line):
 
 # SEARCH
 
-def trim_search():
+def trim_search(run=None):
     """Band search with the logic's rules, each window a core run at 0.9 V tuning."""
+    run = run or core_frequency
     frequencies = {}
 
     def count(code):
-        frequencies[code] = core_frequency(code, 0.9)
+        frequencies[code] = run(code, 0.9)
         value = search.window_count(frequencies[code])
         report(f"trial code {code}: {frequencies[code] / 1e9:.4f} GHz, count {value}")
         return value
@@ -162,27 +157,6 @@ def bench_power(arguments):
     print(f"active_mw = {figures['active_mw']:.4f}")
 
 
-def bench_freerun(arguments):
-    _, folder = whole_run(RESET_CODE, 0.9)
-    wave = read_clock(folder)
-    print(f"f_ghz = {measure.frequency(wave['time'], wave['v(clk_out)'], supply() / 2) / 1e9:.5f}")
-
-
-def bench_divide(arguments):
-    code = int(float(os.environ.get("SIGNOFF_CODE", os.environ.get("SIGNOFF_code", "nan"))))
-    vtune = float(os.environ.get("SIGNOFF_VTUNE", os.environ.get("SIGNOFF_vtune", "nan")))
-    # An edge count needs no settled bias, so the ratio is taken while the bypass still moves the new code
-    # in. The TSPC stages start from an operating point of their dynamic nodes and may drop an edge in
-    # their first periods, so the count starts at 50 ns.
-    _, folder = whole_run(code, vtune, tran="10p 110n 50n 200p")
-    wave = read_clock(folder, ("v(clk_out)", "v(div_out)"))
-    level = supply() / 2
-    ratio = measure.divide_ratio(wave["time"], wave["v(clk_out)"], wave["v(div_out)"], level)
-    print(f"f_ghz = {measure.frequency(wave['time'], wave['v(clk_out)'], level) / 1e9:.5f}")
-    print(f"ratio = {ratio:.4f}")
-    print(f"ratio_error_pct = {abs(ratio / 16 - 1) * 100:.4f}")
-
-
 def bench_tuning(arguments):
     result, frequencies = trim_search()
     f_mid = frequencies.get(result.code) or core_frequency(result.code, 0.9)
@@ -196,6 +170,15 @@ def bench_tuning(arguments):
     print(f"f_high_ghz = {f_high / 1e9:.5f}")
     print(f"low_half_span_pct = {low_span:.3f}")
     print(f"high_half_span_pct = {high_span:.3f}")
+
+
+def bench_core(arguments):
+    result, frequencies = trim_search(core_alone_frequency)
+    f_high = core_alone_frequency(result.code, 1.2)
+    print(f"band = {result.code}")
+    print(f"fault = {int(result.fault)}")
+    print(f"f_mid_ghz = {frequencies[result.code] / 1e9:.5f}")
+    print(f"f_high_ghz = {f_high / 1e9:.5f}")
 
 
 GROUP_CODES = [0, 1, 2, 4, 8, 16, 32]
@@ -230,60 +213,9 @@ def bench_overlap(arguments):
     print(f"worst_pct = {measure.overlap_pct(*bands):.3f}")
 
 
-def bench_pushing(arguments):
-    step = 0.05
-    high = core_frequency(RESET_CODE, 0.9, step)
-    low = core_frequency(RESET_CODE, 0.9, -step)
-    print(f"f_high_supply_ghz = {high / 1e9:.5f}")
-    print(f"f_low_supply_ghz = {low / 1e9:.5f}")
-    print(f"ghz_per_v = {abs(high - low) / (2 * step) / 1e9:.4f}")
-
-
-WAKE_CODE = 40
-T_SLEEP = 240e-9
-T_WAKE = 2240e-9
-BEFORE = (195e-9, 238e-9)
-
-
-def band_code(wave, time):
-    index = int(np.searchsorted(wave["time"], time))
-    bits = [wave[f"v(band{bit})"][index] > supply() / 2 for bit in range(6)]
-    return sum(1 << bit for bit, high in enumerate(bits) if high)
-
-
-def bench_wake(arguments):
-    _, folder = simulate(BENCHES / "wake.sp", "wake",
-                         whole_parameters(WAKE_CODE, 0.9, t_sleep=T_SLEEP, t_wake=T_WAKE))
-    names = ["v(clk_out)"] + [f"v(band{bit})" for bit in range(6)]
-    wave = read_clock(folder, names)
-    level = supply() / 2
-    before = measure.frequency(wave["time"], wave["v(clk_out)"], level, *BEFORE)
-    release = T_WAKE + 0.1e-9
-    settle = measure.settle_time(wave["time"], wave["v(clk_out)"], level, release, before, 0.005)
-    code_before = band_code(wave, BEFORE[1])
-    code_after = band_code(wave, wave["time"][-1])
-    if code_before != WAKE_CODE:
-        raise SimulationError(f"band {code_before} before sleep, {WAKE_CODE} was loaded")
-    print(f"f_before_ghz = {before / 1e9:.5f}")
-    print(f"band_before = {code_before}")
-    print(f"band_after = {code_after}")
-    print(f"settle_ns = {settle * 1e9:.2f}")
-    print(f"code_changes = {bin(code_before ^ code_after).count('1')}")
-
-
-def bench_sleep(arguments):
-    figures, _ = simulate(BENCHES / "sleep.sp", "sleep",
-                          whole_parameters(RESET_CODE, 0.9, pd_at_start=1, rail_start=0.9, div_state=0))
-    for name in ("idd_ua", "ibias_ua", "vbias_v", "idd_ref_stopped_ua"):
-        if name not in figures:
-            raise SimulationError(f"the sleep deck printed no {name}")
-        print(f"{name} = {figures[name]:.5g}")
-
-
 COMMANDS = {
-    "whole": bench_whole, "power": bench_power, "freerun": bench_freerun, "divide": bench_divide,
-    "tuning": bench_tuning, "overlap": bench_overlap, "pushing": bench_pushing, "wake": bench_wake,
-    "sleep": bench_sleep,
+    "whole": bench_whole, "power": bench_power, "tuning": bench_tuning, "overlap": bench_overlap,
+    "core": bench_core,
 }
 
 

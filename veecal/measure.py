@@ -102,6 +102,12 @@ def settle_time(time, value, level, release, final_hz, tolerance, confirm_cycles
     return crossings[settled_from] - release
 
 
+def band_code(wave, time, level):
+    """Band code read from the six BAND outputs at the first sample at or after time."""
+    index = min(int(np.searchsorted(wave["time"], time)), wave["time"].size - 1)
+    return sum(1 << bit for bit in range(6) if wave[f"v(band{bit})"][index] > level)
+
+
 def half_spans_pct(f_low, f_mid, f_high):
     """Frequency change from mid to each tuning end, as a share of the mid frequency."""
     for figure in (f_low, f_mid, f_high):

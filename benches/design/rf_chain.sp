@@ -48,8 +48,9 @@ meas tran clk_low min v(clk_out) from=20n to=40n
 meas tran clk_rise_at when v(clk_out)=0.9 rise=40
 meas tran clk_fall_at when v(clk_out)=0.9 fall=1 td=$&clk_rise_at
 meas tran clk_next_at when v(clk_out)=0.9 rise=41
-meas tran div_first when v(div_out)=0.9 rise=2
-meas tran div_last when v(div_out)=0.9 rise=5
+* The TSPC stages start from an operating point of their dynamic nodes, so the count starts at 10 ns.
+meas tran div_first when v(div_out)=0.9 rise=1 td=10n
+meas tran div_last when v(div_out)=0.9 rise=4 td=10n
 meas tran div_fall when v(div_out)=0.9 fall=1 td=$&div_first
 meas tran div_high max v(div_out) from=20n to=40n
 meas tran div_low min v(div_out) from=20n to=40n

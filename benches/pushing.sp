@@ -15,8 +15,11 @@ let half = v(vdd)[0] / 2
 meas tran t_first when v(clk_out)=$&half rise=1
 meas tran t_last when v(clk_out)=$&half rise=41
 let f_high_supply_ghz = 40 / (t_last - t_first) / 1e9
+echo "f_high_supply_ghz = $&f_high_supply_ghz"
+set f_high_supply = $&f_high_supply_ghz
 
-* A failed measure keeps its old value, so the second run measures under new names.
+* Each run starts a new plot, so the first figure is carried in a variable. A failed measure keeps its
+* old value, so the second run measures under new names.
 alterparam supply_step = -0.05
 reset
 run
@@ -25,8 +28,7 @@ meas tran t_first_low when v(clk_out)=$&half rise=1
 meas tran t_last_low when v(clk_out)=$&half rise=41
 let f_low_supply_ghz = 40 / (t_last_low - t_first_low) / 1e9
 
-let ghz_per_v = abs(f_high_supply_ghz - f_low_supply_ghz) / 0.1
-echo "f_high_supply_ghz = $&f_high_supply_ghz"
+let ghz_per_v = abs($f_high_supply - f_low_supply_ghz) / 0.1
 echo "f_low_supply_ghz = $&f_low_supply_ghz"
 echo "ghz_per_v = $&ghz_per_v"
 .endc

@@ -4,7 +4,7 @@ veecal power-down current with REF running
 
 * Switched rails and the divider's last state are forced at the start of sleep.
 .ic v(xdut.xbuffer.vbuf)={rail_start} v(xdut.xprescaler.vpre)={rail_start}
-.ic v(xdut.xring.rail_p)={rail_start} v(xdut.xring.rail_d)={rail_start} v(xdut.xring.rail_n)={rail_start}
+.ic v(xdut.xcore.xring.rail_p)={rail_start} v(xdut.xcore.xring.rail_d)={rail_start} v(xdut.xcore.xring.rail_n)={rail_start}
 .ic v(xdut.xprescaler.q4)={vdd * div_state} v(xdut.xprescaler.o1)={vdd * (1 - div_state)}
 
 .save i(Vdd) i(Vibias) v(IBIAS)

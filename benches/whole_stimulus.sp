@@ -36,6 +36,7 @@ Vcal cal 0 0
 Rcal cal CAL 50
 
 * START
-* The operating point is found by source stepping (gminsteps 0 in the sign-off options), which lands on
-* the reset state and the awake bias. n3 is held low for the operating point only, so the ring starts.
+* The operating point lands on the reset state and the awake bias with no seeds, because every node has
+* 1 TOhm to ground (rshunt in the sign-off options). n3 is held low for the operating point only, so the
+* ring starts.
 .ic v(xdut.n3)=0

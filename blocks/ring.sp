@@ -1,3 +1,44 @@
+.subckt ring_stage in out rail_p rail_n vdd vss pcoarse ncoarse pfine nfine
+
+* PMOS STARVING
+* Wide and long, so they stay saturated with the 0.2 to 0.4 V that the inverter leaves them at
+* 1.71 V, and stiff against the swing of sp. Drains shared in pairs.
+XMpc0 sp pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58   $ 8 coarse units, 1:1 to the coarse master, about 4 uA/um
+XMpc1 sp pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMpc2 sp pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMpc3 sp pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMpc4 sp pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMpc5 sp pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMpc6 sp pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMpc7 sp pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMpf0 sp pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58   $ one fine unit, a third of the vtoi current
+
+* RESERVOIRS
+* The stage runs from the charge on sp and sn. The starving devices refill them at their own
+* current, so sp and sn settle where the ring draws exactly that current and f follows it.
+XCsp sp vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9   $ about 0.17 pF, ten times the node load, 1% ripple
+XCsn sn vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+
+* INVERTER
+XMp out in sp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ regular threshold at L 0.15, twice the drive per fF of the LVT at L 0.35
+XMn out in sn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ rise and fall within 10% at tt
+
+* NMOS STARVING
+XMnc0 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58   $ 8 coarse units, 2:1 to the four NMOS diode units
+XMnc1 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMnc2 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMnc3 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMnc4 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMnc5 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMnc6 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMnc7 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMnf0 sn nfine rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58   $ one fine unit
+
+* WIRE LOADS
+Cw_sp sp vss 1f
+Cw_sn sn vss 1f
+.ends
+
 .subckt ring vdd vss pcoarse ncoarse pfine nfine sleep sleep_b out
 
 * SLEEP SWITCHES
@@ -5,115 +46,10 @@ XMhead rail_p sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 ad=17.4 as=1
 XMfoot rail_n sleep_b vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMpark out sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* STAGE 1
-* Starving drains are shared in pairs to keep charge on sp and sn small, because that
-* charge reaches the output regardless of the starving current and flattens f against I.
-XMpc1a sp1 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58   $ 10 units, 5 times the coarse master
-XMpc1b sp1 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc1c sp1 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc1d sp1 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc1e sp1 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc1f sp1 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc1g sp1 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc1h sp1 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc1i sp1 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc1j sp1 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf1a sp1 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58   $ 6 units, 6 times the fine master
-XMpf1b sp1 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf1c sp1 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf1d sp1 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf1e sp1 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf1f sp1 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMp1 n1 out sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ LVT so the ss_cold stack still leaves the starving devices saturated
-XMn1 n1 out sn1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ narrower than the PMOS, less gate load and the same corner spread
-XMnc1a sn1 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc1b sn1 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc1c sn1 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc1d sn1 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc1e sn1 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc1f sn1 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc1g sn1 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc1h sn1 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc1i sn1 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc1j sn1 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf1a sn1 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf1b sn1 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf1c sn1 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf1d sn1 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf1e sn1 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf1f sn1 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-
-* STAGE 2
-XMpc2a sp2 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc2b sp2 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc2c sp2 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc2d sp2 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc2e sp2 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc2f sp2 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc2g sp2 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc2h sp2 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc2i sp2 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc2j sp2 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf2a sp2 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf2b sp2 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf2c sp2 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf2d sp2 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf2e sp2 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf2f sp2 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMp2 n2 n1 sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMn2 n2 n1 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnc2a sn2 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc2b sn2 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc2c sn2 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc2d sn2 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc2e sn2 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc2f sn2 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc2g sn2 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc2h sn2 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc2i sn2 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc2j sn2 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf2a sn2 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf2b sn2 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf2c sn2 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf2d sn2 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf2e sn2 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf2f sn2 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-
-* STAGE 3
-XMpc3a sp3 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc3b sp3 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc3c sp3 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc3d sp3 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc3e sp3 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc3f sp3 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc3g sp3 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc3h sp3 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc3i sp3 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpc3j sp3 pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf3a sp3 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf3b sp3 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf3c sp3 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf3d sp3 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf3e sp3 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMpf3f sp3 pfine rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.2175 as=0.435 pd=1.79 ps=3.58
-XMp3 out n2 sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMn3 out n2 sn3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnc3a sn3 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc3b sn3 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc3c sn3 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc3d sn3 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc3e sn3 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc3f sn3 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc3g sn3 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc3h sn3 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc3i sn3 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnc3j sn3 ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf3a sn3 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf3b sn3 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf3c sn3 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf3d sn3 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf3e sn3 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
-XMnf3f sn3 nfine rail_n vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.35 ad=0.1087 as=0.2175 pd=1.04 ps=2.08
+* STAGES
+Xstage1 out n1 rail_p rail_n vdd vss pcoarse ncoarse pfine nfine ring_stage
+Xstage2 n1 n2 rail_p rail_n vdd vss pcoarse ncoarse pfine nfine ring_stage
+Xstage3 n2 out rail_p rail_n vdd vss pcoarse ncoarse pfine nfine ring_stage
 
 * DUMMY LOADS
 * Copies of the buffer input inverter on n1 and n2, on their own switched rail like the buffer.
@@ -127,12 +63,6 @@ XMdn2 dummy2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 Cw_n1 n1 vss 1.5f          $ ring nodes are short, 15 um
 Cw_n2 n2 vss 1.5f
 Cw_out out vss 1.5f
-Cw_sp1 sp1 vss 1f
-Cw_sp2 sp2 vss 1f
-Cw_sp3 sp3 vss 1f
-Cw_sn1 sn1 vss 1f
-Cw_sn2 sn2 vss 1f
-Cw_sn3 sn3 vss 1f
 Cw_rail_p rail_p vss 3f    $ rails and bias lines run the length of the ring
 Cw_rail_n rail_n vss 3f
 Cw_rail_d rail_d vss 1f

@@ -8,20 +8,14 @@ Xlogic REF RST_N PD CAL BAND_IN0 BAND_IN1 BAND_IN2 BAND_IN3 BAND_IN4 BAND_IN5 BA
 + dac0 dac1 dac2 dac3 dac4 dac5 VDD VSS veecal_logic
 
 * CORE
-Xvtoi VDD VSS VTUNE sleep sleep_b pfine nfine vtoi
-Xdac VDD VSS IBIAS sleep sleep_b bypass bypass_b dac0 dac1 dac2 dac3 dac4 dac5 pcoarse ncoarse band_dac
-Xring VDD VSS pcoarse ncoarse pfine nfine sleep sleep_b n3 ring
+Xcore VDD VSS VTUNE IBIAS sleep sleep_b bypass bypass_b dac0 dac1 dac2 dac3 dac4 dac5 n3 core
 
 * OUTPUT PATH
 Xbuffer VDD VSS n3 sleep sleep_b CLK_OUT div_in buffer
 Xprescaler VDD VSS div_in sleep sleep_b DIV_OUT prescaler
 
 * WIRES BETWEEN BLOCKS
-* Bias lines cross the core, sleep and bypass run to every block, the rest are short hops.
-Cw_pcoarse pcoarse VSS 6f
-Cw_ncoarse ncoarse VSS 6f
-Cw_pfine pfine VSS 6f
-Cw_nfine nfine VSS 6f
+* sleep and bypass run to every block, the rest are short hops. The bias lines are inside the drawn core.
 Cw_n3 n3 VSS 1f
 Cw_div_in div_in VSS 2f
 Cw_sleep sleep VSS 30f

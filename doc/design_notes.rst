@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each design failure met on the way to the first cut, with its cause and the fix. Figures are from the
-schematic at the corner named, run with the design benches under ``benches/design``.
+Each design failure met so far, with its cause and the fix. Figures are from the schematic at the corner
+named, run with the design benches under ``benches/design`` through ``signoff sim``. The corner notes
+further down come from the five locked corners and the crossings (``benches/design/crossings.toml``).
 
 Core
 ----
@@ -50,6 +51,83 @@ Core
 - **Band range short at ss_cold.** With the reworked ring, a base of 36 units at 0.8 uA left ss_cold needing
   code 64.5. The base is now 40 units and the reference 24 units (0.83 uA a unit), a range of 2.58 from
   code 0 to code 63.
+
+Corners
+-------
+
+The first cut, run with the design bench ``ring_current`` (ring with its coarse masters fed from a
+current, vtoi at 0.9 V) before anything was changed. The stage current is the coarse and fine starving
+current of one stage; k is the exponent in f ∝ I^k between the DAC currents of code 32 and code 63.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at code 0, 32, 63 (GHz)
+     - Stage current at code 0, 32, 63 (uA)
+     - k
+     - n1 swing (V)
+     - sp between edges (V)
+   * - tt
+     - 2.211, 2.585, 2.801
+     - 315, 466, 615
+     - 0.22
+     - 1.62 to 1.70
+     - 1.31 to 1.81
+   * - ss_cold
+     - 1.998, 2.347, 2.549
+     - 270, 413, 564
+     - 0.23
+     - 1.64 to 1.71
+     - 1.30 to 1.73
+   * - ss_hot
+     - 1.818, 2.070, 2.199
+     - 290, 435, 575
+     - 0.17
+     - 1.59 to 1.66
+     - 1.32 to 1.73
+   * - ff_cold
+     - 2.611, 3.123, 3.453
+     - 352, 507, 659
+     - 0.28
+     - 1.61 to 1.71
+     - 1.30 to 1.87
+   * - ff_hot
+     - 2.380, 2.770, 2.990
+     - 372, 525, 672
+     - 0.21
+     - 1.54 to 1.63
+     - 1.35 to 1.86
+
+- **Ring delay set by its inverters at ss_hot.** In the first cut sp sat 10 to 30 mV below VDD between
+  edges, so the starving PMOS ran in triode and the charge on sp and sn carried each edge. f went as
+  I^0.17 at ss_hot, the current needed for 2.44 GHz spread more than 3 times over the five corners, and
+  ss_hot did not reach 2.44 GHz even at an extrapolated code 90. Smaller, faster or wider inverters did
+  not help (k 0.09 to 0.34 over fourteen variants), because an unstarved three-stage ring of these
+  inverters runs at only 3.1 to 4.6 GHz at ss_hot. Each stage now runs from a reservoir on sp and sn
+  (one 0.17 pF MIM each), refilled by wide, long starving units (2/0.5 um, about 4 uA/um) that stay
+  saturated with sp 0.25 to 0.6 V below VDD. sp and sn settle where the ring draws exactly the starving
+  current, so f follows it. The inverter PMOS is a regular-threshold 6/0.15 device. The stage current
+  needed for 2.44 GHz now spreads 1.57 times over the five corners (76.5 uA at ss_cold, 48.6 uA at
+  ff_hot) and k is 0.47 to 0.56. The cost is a ring swing of 1.0 to 1.4 V.
+- **k stops short of 0.7 at ss_hot.** With f = 1/(t0 + Q/I), k = 1 - f/f_max, so k of 0.7 at 2.44 GHz needs
+  an unstarved ring of about 8 GHz at ss_hot, which this stage does not have at 1.71 V. The best
+  figure is 0.47. Only a change of topology (a current-fed rail shared by the three stages, for example)
+  would move it, and the band is in reach at every corner without it.
+- **Fine share against half-spans.** The vtoi current rises from ss_cold to ff_hot (30 to 48 uA at
+  0.9 V) while the ring needs less current there, so the fine share of the starving current spreads
+  about 2.7 times over the corners. One fine unit against three vtoi masters keeps both half-spans at
+  5.2% or more at ss and gives a share of 13% at ss_cold, 16% at ss_hot, 22% at tt, 29% at ff_cold and
+  36% at ff_hot. One against four gave 10 to 28% but half-spans of 4.2 to 4.6% at ss. A fine current
+  that follows the coarse current (a converter tail copied from the coarse master) would close this.
+- **Band range.** The reference is now 34 units (0.59 uA a unit) and the base 31 units. An ideal-DAC
+  trim search (design bench ``ring_tune``) lands on codes 29, 54, 45, 16 and 6 at tt, ss_cold, ss_hot,
+  ff_cold and ff_hot, and on codes 10 to 44 at the eight crossings, with a step of at most 1.15% of f.
+- **Divider margin.** The design bench ``rf_range`` divides exactly by 16 up to 4.75, 4.0, 3.5, 6.5 and
+  5.5 GHz at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 1.2 times the ring's fastest setting (code
+  63 at 1.8 V): 4.14, 3.35, 3.45, 5.01 and 5.03 GHz. ss_hot has the least margin, 1.22 times. The driver
+  of that bench swings rail to rail, so the sign-off divide runs at code 63 and 1.8 V are the check on
+  the ring's own swing.
 
 Output path
 -----------
@@ -106,12 +184,17 @@ Benches
 - **Parameters after the netlist were ignored.** A subcircuit takes a parameter when it is expanded, so a
   ``.param code`` placed after the band source left every trial at code 32. Every deck now sets its
   parameters before the stimulus is included.
-- **A .nodeset in place of the seeding run.** With the seeds given as ``.nodeset`` instead of ``.ic``, the
-  whole circuit's operating point at tt still ended with IBIAS at 71 mV, the DAC gate line at 21 mV and
-  0.2 A from the supply, the same false state as plain gmin stepping. The whole-circuit benches keep the
-  operating point of band_dac and vtoi as their seed. The core alone (band_dac, vtoi and ring with the
-  buffer's first stage as its load) finds the right point with no seed at all (IBIAS 0.800 V, pcoarse
-  0.952 V at code 32, tt), so the core bench runs without one.
+- **False operating point of the whole circuit.** The first cut's seeds from an operating point of
+  band_dac and vtoi did not hold. With them, the whole circuit's operating point at tt still ended with
+  the logic outputs near 0.85 V and 0.2 A drawn from the supply, and the benches only worked because
+  the transient recovered within the 195 ns before their windows. ``.nodeset`` seeds gave the same
+  state. Source stepping found the right point at tt with the first-cut blocks but failed at ss_hot and
+  with the resized blocks, and the core with its output path failed the same way while the core alone
+  converged at once. The cause is the prescaler: with its clock at rest, the dynamic nodes of a TSPC
+  stage have no path to any rail. 1 TOhm from every node to ground (``rshunt=1e12``, about 2 pA a node)
+  gives them one, and the whole circuit then finds its reset state and awake bias with no seeds at all
+  (pcoarse equal to the master node, 0.25 mA at ss_hot). The seeding run is gone and the whole-circuit
+  benches are plain decks.
 - **Divider count from the first edges.** The design bench ``rf_chain`` read a ratio of 14.9 at ff, 1.71 V,
   85 C, because it counted from the second DIV_OUT edge, which falls in the prescaler's start from an
   operating point. Counted from 10 ns on, the ratio is exactly 16 at all four supply crossings.

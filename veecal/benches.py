@@ -197,14 +197,13 @@ end
 
 def bench_overlap(arguments):
     # Every run of a sample uses the same DAC netlist first in its deck, so the seeded draw is the same.
-    figures, _ = simulate(BENCHES / "bias_op.sp", "groups", {"code": 0, "vtune": 0.9, "supply_step": 0},
-                          control=GROUP_CONTROL)
+    figures, _ = simulate(BENCHES / "groups.sp", "groups", {"code": 0, "vtune": 0.9}, control=GROUP_CONTROL)
     try:
         currents = [figures[f"supply_current_{code}"] for code in GROUP_CODES]
     except KeyError as missing:
         raise SimulationError(f"the operating points printed no {missing}") from None
-    # vtoi draws the same at every code and the copy branch follows the DAC, so the differences are
-    # proportional to the group currents, which is all that the worst transition needs.
+    # vtoi draws the same at every code, and the copy branch and the ring follow the DAC, so the
+    # differences are proportional to the group currents, which is all that the worst transition needs.
     groups = [current - currents[0] for current in currents[1:]]
     worst = measure.worst_transition(currents[0], groups)
     report("group currents (uA): " + ", ".join(f"{group * 1e6:.4f}" for group in groups))

@@ -1,6 +1,7 @@
-ring frequency settling after a full band code step with the filter bypassed
-.param vtune=0.9
-.param t_up=300n t_down=700n
+ring frequency settling after band code steps of 32 to 1 codes with the filter bypassed
+.param vtune=0.9 step=32
+.param base={step == 32 ? 31 : 32}
+.param t_up=100n t_down=400n
 .include benches/harness.sp
 .include blocks/vtoi.sp
 .include blocks/band_dac.sp
@@ -17,17 +18,24 @@ Rsleep_b sleep_b_src sleep_b 200
 Rbypass bypass_src bypass 200
 Rbypass_b bypass_b_src bypass_b 200
 
-* BAND CODE 0, 63, 0
-Vcode code_src 0 pwl(0 0 {t_up} 0 {t_up + 100p} {vdd} {t_down} {vdd} {t_down + 100p} 0)
-Rd0 code_src d0 200
-Rd1 code_src d1 200
-Rd2 code_src d2 200
-Rd3 code_src d3 200
-Rd4 code_src d4 200
-Rd5 code_src d5 200
+* BAND CODE BASE, BASE + STEP, BASE
+.func bit(n, c) {vdd*(floor(c/2**n) - 2*floor(c/2**(n+1)))}
+Vd0 d0_src 0 pwl(0 {bit(0, base)} {t_up} {bit(0, base)} {t_up + 100p} {bit(0, base + step)} {t_down} {bit(0, base + step)} {t_down + 100p} {bit(0, base)})
+Vd1 d1_src 0 pwl(0 {bit(1, base)} {t_up} {bit(1, base)} {t_up + 100p} {bit(1, base + step)} {t_down} {bit(1, base + step)} {t_down + 100p} {bit(1, base)})
+Vd2 d2_src 0 pwl(0 {bit(2, base)} {t_up} {bit(2, base)} {t_up + 100p} {bit(2, base + step)} {t_down} {bit(2, base + step)} {t_down + 100p} {bit(2, base)})
+Vd3 d3_src 0 pwl(0 {bit(3, base)} {t_up} {bit(3, base)} {t_up + 100p} {bit(3, base + step)} {t_down} {bit(3, base + step)} {t_down + 100p} {bit(3, base)})
+Vd4 d4_src 0 pwl(0 {bit(4, base)} {t_up} {bit(4, base)} {t_up + 100p} {bit(4, base + step)} {t_down} {bit(4, base + step)} {t_down + 100p} {bit(4, base)})
+Vd5 d5_src 0 pwl(0 {bit(5, base)} {t_up} {bit(5, base)} {t_up + 100p} {bit(5, base + step)} {t_down} {bit(5, base + step)} {t_down + 100p} {bit(5, base)})
+Rd0 d0_src d0 200
+Rd1 d1_src d1 200
+Rd2 d2_src d2 200
+Rd3 d3_src d3 200
+Rd4 d4_src d4 200
+Rd5 d5_src d5 200
 
 * BIAS AND TUNING SOURCES
-Xibias vdd ibias ibias_source
+Vbias bias_vdd 0 {vdd}
+Xibias bias_vdd ibias ibias_source
 Xvtune vtune vtune_source
 
 * CORE
@@ -44,48 +52,46 @@ Cbuf buf 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(pcoarse) v(ncoarse) i(vdd)
-tran 5p 1.1u 0 20p
+save v(vdd) v(out)
 let half = 0.5*v(vdd)[0]
+foreach size 32 16 8 4 2 1
+  alterparam step = $size
+  reset
+  tran 5p 700n 0 20p
+  let half = 0.5*v(vdd)[0]
 
 * SETTLED FREQUENCIES
-meas tran low_a when v(out)=$&half rise=1 td=250n
-meas tran low_b when v(out)=$&half rise=61 td=250n
-meas tran high_a when v(out)=$&half rise=1 td=630n
-meas tran high_b when v(out)=$&half rise=101 td=630n
-meas tran end_a when v(out)=$&half rise=1 td=1.05u
-meas tran end_b when v(out)=$&half rise=61 td=1.05u
-let f_low = 60/(low_b - low_a)
-let f_high = 100/(high_b - high_a)
-let f_end = 60/(end_b - end_a)
+* The run starts from an operating point at the base code, so the base frequency is settled at once.
+  meas tran base_a when v(out)=$&half rise=1 td=30n
+  meas tran base_b when v(out)=$&half rise=121 td=30n
+  meas tran top_a when v(out)=$&half rise=1 td=330n
+  meas tran top_b when v(out)=$&half rise=121 td=330n
+  let f_base = 120/(base_b - base_a)
+  let f_top = 120/(top_b - top_a)
 
-* SETTLING, 16-PERIOD WINDOWS EVERY 2 NS
-let up_settle_ns = 0
-let down_settle_ns = 0
-let k = 0
-while k < 150
-  let start = 300n + k*2n
-  meas tran wa when v(out)=$&half rise=1 td=$&start
-  meas tran wb when v(out)=$&half rise=17 td=$&start
-  if abs(16/(wb - wa)/f_high - 1) > 1e-3
-    let up_settle_ns = (wb - 300n)*1e9
+* SETTLING, 32-PERIOD WINDOWS EVERY 2 NS, LONG ENOUGH TO AVERAGE OUT THE SOLVER STEP
+  let up_ns = 0
+  let down_ns = 0
+  let k = 0
+  while k < 110
+    let start = 100n + k*2n
+    meas tran wa when v(out)=$&half rise=1 td=$&start
+    meas tran wb when v(out)=$&half rise=33 td=$&start
+    if abs(32/(wb - wa)/f_top - 1) > 1e-3
+      let up_ns = (wb - 100n)*1e9
+    end
+    let start = 400n + k*2n
+    meas tran wa when v(out)=$&half rise=1 td=$&start
+    meas tran wb when v(out)=$&half rise=33 td=$&start
+    if abs(32/(wb - wa)/f_base - 1) > 1e-3
+      let down_ns = (wb - 400n)*1e9
+    end
+    let k = k + 1
   end
-  let start = 700n + k*2n
-  meas tran wa when v(out)=$&half rise=1 td=$&start
-  meas tran wb when v(out)=$&half rise=17 td=$&start
-  if abs(16/(wb - wa)/f_end - 1) > 1e-3
-    let down_settle_ns = (wb - 700n)*1e9
-  end
-  let k = k + 1
+  let step_pct = 100*(f_top/f_base - 1)
+  echo "step $size: $&step_pct % up $&up_ns ns down $&down_ns ns"
+  echo "up_ns_$size = $&up_ns"
+  echo "down_ns_$size = $&down_ns"
 end
-
-meas tran i_low avg i(vdd) from=250n to=300n
-meas tran i_high avg i(vdd) from=650n to=700n
-let f_code0_ghz = f_low/1e9
-let f_code63_ghz = f_high/1e9
-let return_error_pct = 100*(f_end/f_low - 1)
-let up_cycles = ceil(up_settle_ns/31.25)
-let down_cycles = ceil(down_settle_ns/31.25)
-print f_code0_ghz f_code63_ghz return_error_pct up_settle_ns down_settle_ns up_cycles down_cycles
 .endc
 .end

@@ -1,0 +1,38 @@
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include blocks/veecal.sp
+.include blocks/veecal_logic.sp
+.include benches/harness.sp
+* The deck sets code, vtune and t_ref, and drives PD itself, before this file is read.
+
+* SUPPLIES
+Vdd VDD 0 {vdd}
+Vbench bench 0 {vdd}
+
+* MACRO
+Xdut VDD 0 VTUNE IBIAS REF RST_N PD CAL band_in0 band_in1 band_in2 band_in3 band_in4 band_in5 BAND_LOAD
++ CLK_OUT DIV_OUT band0 band1 band2 band3 band4 band5 done fault veecal
+
+* SOURCES AND LOADS
+Xibias bench ibias_out ibias_source
+Vibias ibias_out IBIAS 0
+Xvtune VTUNE vtune_source
+Xband band_in0 band_in1 band_in2 band_in3 band_in4 band_in5 band_source
+Xclk_load CLK_OUT bench clk_load
+Xdiv_load DIV_OUT bench div_load
+
+* REFERENCE
+* REF is stopped until t_ref, so a deck can restart it in sleep before the release.
+Vref ref_drive 0 pulse(0 {vdd} {t_ref} 200p 200p 15.425n 31.25n)
+Rref ref_drive REF 50
+
+* CONTROLS
+* The operating point is taken in sleep and in reset, so every flop is defined and the held lines sit at
+* their leakage equilibrium, the end state of a sleep of any length. BAND_LOAD falls 1 ns after reset,
+* so the band latch takes BAND_IN while the macro still sleeps.
+Vrst rst 0 pwl(0 0 2n 0 2.2n {vdd})
+Rrst rst RST_N 50
+Vload load 0 pwl(0 {vdd} 3n {vdd} 3.2n 0)
+Rload load BAND_LOAD 50
+Rpd pd PD 50
+Vcal cal 0 0
+Rcal cal CAL 50

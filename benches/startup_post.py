@@ -4,8 +4,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from veecal import measure  # noqa: E402
 
@@ -24,16 +22,12 @@ def main():
     settled = measure.frequency(time, clock, level, stop - SETTLED, stop)
     edges = measure.rising_crossings(time, clock, level)
     edges = edges[edges > T_RAMP]
-    if edges.size < 2 * AVERAGE:
+    if edges.size < 2:
         raise measure.MeasureError(f"{edges.size} edges after the ramp")
-    windows = AVERAGE / (edges[AVERAGE:] - edges[:-AVERAGE])
-    outside = np.nonzero(np.abs(windows / settled - 1) > TOLERANCE)[0]
-    if outside.size and edges[outside[-1] + AVERAGE] > stop - SETTLED:
-        raise measure.MeasureError("not settled within the simulated time")
-    start = edges[outside[-1] + AVERAGE] if outside.size else edges[AVERAGE]
+    start = measure.settle_time(time, clock, level, T_RAMP, settled, TOLERANCE, window=AVERAGE)
     print(f"f_settled_ghz = {settled / 1e9:.5f}")
     print(f"first_edge_ns = {(edges[0] - T_RAMP) * 1e9:.2f}")
-    print(f"startup_ns = {(start - T_RAMP) * 1e9:.2f}")
+    print(f"startup_ns = {start * 1e9:.2f}")
 
 
 if __name__ == "__main__":

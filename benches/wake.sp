@@ -1,17 +1,18 @@
 veecal wake-up after 2 us of sleep with REF running, and after a sleep of unlimited length
 .param code=40 vtune=0.9
-.param t_first=40n t_sleep=340n t_wake=2340n
+.param t_sleep=240n t_wake=2240n
 .param first_wake=1 t_ref=10n
 .include benches/wake_stimulus.sp
 
 * PD
-* The operating point is taken asleep. With first_wake = 1 the macro wakes at t_first, settles at the
-* loaded band and sleeps for 2 us. With first_wake = 0 it stays asleep from its leakage equilibrium.
-Vpd pd 0 pwl(0 {vdd} {t_first} {vdd} {t_first + 0.2n} {vdd * (1 - first_wake)} {t_sleep} {vdd * (1 - first_wake)}
-+ {t_sleep + 0.2n} {vdd} {t_wake} {vdd} {t_wake + 0.2n} 0)
+* With first_wake = 1 the operating point is taken awake, the band is loaded at 3 ns and the macro sleeps
+* from t_sleep for 2 us. With first_wake = 0 the operating point is taken asleep, which puts the held
+* lines at their leakage equilibrium, and the macro sleeps until t_wake.
+Vpd pd 0 pwl(0 {vdd * (1 - first_wake)} {t_sleep} {vdd * (1 - first_wake)} {t_sleep + 0.2n} {vdd}
++ {t_wake} {vdd} {t_wake + 0.2n} 0)
 
 .save v(CLK_OUT) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-.tran 10p 2790n 0 200p
+.tran 10p 2540n 0 200p
 
 .control
 set num_threads=1
@@ -24,7 +25,7 @@ wrdata wave_short.txt v(clk_out) v(band0) v(band1) v(band2) v(band3) v(band4) v(
 
 * AFTER AN UNLIMITED SLEEP, REF RESTARTED 40 NS BEFORE THE RELEASE
 alterparam first_wake = 0
-alterparam t_ref = 2300n
+alterparam t_ref = 2200n
 reset
 run
 wrdata wave_long.txt v(clk_out) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)

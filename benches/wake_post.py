@@ -4,34 +4,16 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from veecal import measure  # noqa: E402
 
 CODE = 40
-T_SLEEP = 340e-9
-T_WAKE = 2340e-9
-SETTLED = 150e-9        # window at the end of the run that gives the settled awake frequency
+T_SLEEP = 240e-9
+T_WAKE = 2240e-9
+SETTLED = 100e-9        # window at the end of the run, after the bypass has opened, that gives the settled frequency
 TOLERANCE = 0.005
 CONFIRM = 20            # periods that must follow the last one outside the tolerance
 CASES = {"short": "wave_short.txt", "long": "wave_long.txt"}
-
-
-def settle_time(time, clock, level, settled):
-    """Time from the release until every later pair of periods is within the tolerance.
-
-    A REF edge breaks the solver's step and can move a single crossing by a few ps, which reads as a
-    +1.4%, -1.4% pair at ff_hot. The mean of each two adjacent periods cancels it and still follows
-    any real change of frequency within two cycles.
-    """
-    edges = measure.rising_crossings(time, clock, level)
-    edges = edges[edges > T_WAKE]
-    pairs = (edges[2:] - edges[:-2]) / 2
-    outside = np.nonzero(np.abs(pairs * settled - 1) > TOLERANCE)[0]
-    if outside.size and outside[-1] >= pairs.size - CONFIRM:
-        raise measure.MeasureError("not settled within the simulated time")
-    return edges[outside[-1] + 2] - T_WAKE if outside.size else edges[2] - T_WAKE
 
 
 def main():
@@ -45,7 +27,8 @@ def main():
         time, clock = wave["time"], wave["v(clk_out)"]
         stop = time[-1]
         settled = measure.frequency(time, clock, level, stop - SETTLED, stop)
-        settle[case] = settle_time(time, clock, level, settled)
+        settle[case] = measure.settle_time(time, clock, level, T_WAKE, settled, TOLERANCE, CONFIRM,
+                                           window=2)
         before = measure.band_code(wave, T_WAKE - 1e-9, level)
         after = measure.band_code(wave, stop, level)
         if before != CODE:

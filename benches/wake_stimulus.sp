@@ -26,9 +26,8 @@ Vref ref_drive 0 pulse(0 {vdd} {t_ref} 200p 200p 15.425n 31.25n)
 Rref ref_drive REF 50
 
 * CONTROLS
-* The operating point is taken in sleep and in reset, so every flop is defined and the held lines sit at
-* their leakage equilibrium, the end state of a sleep of any length. BAND_LOAD falls 1 ns after reset,
-* so the band latch takes BAND_IN while the macro still sleeps.
+* The operating point is taken in reset, so every flop is defined. BAND_LOAD falls 1 ns after reset, so
+* the band latch takes BAND_IN at once, asleep or awake.
 Vrst rst 0 pwl(0 0 2n 0 2.2n {vdd})
 Rrst rst RST_N 50
 Vload load 0 pwl(0 {vdd} 3n {vdd} 3.2n 0)

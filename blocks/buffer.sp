@@ -5,8 +5,10 @@ XMhead vbuf sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 ad=13.92 as=13
 XMdecap vss vbuf vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ about 140 fF, supplies the CLK_OUT edge charge
 
 * FIRST STAGE
-XMn1 a1 in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ fixed, the ring copies it as dummy load
-XMp1 a1 in vbuf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ fixed, the ring copies it as dummy load
+* The ring swings from about 0.1 V to 1.3 V, so this stage switches at about 0.72 V (0.708 to 0.722 V at
+* tt, ss_hot and ff_hot). At 0.88 V the high part of the swing at ff_hot was too short to toggle the chain.
+XMn1 a1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38   $ low threshold and wide for the low switching point, the ring copies it as dummy load
+XMp1 a1 in vbuf vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ half the NMOS, enough to lift a1 at ss, the ring copies it as dummy load
 
 * COMMON STAGE
 XMn2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ fanout 2 on the first stage

@@ -34,9 +34,6 @@ XMnc6 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd
 XMnc7 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
 XMnf0 sn nfine rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58   $ one fine unit
 
-* WIRE LOADS
-Cw_sp sp vss 1f
-Cw_sn sn vss 1f
 .ends
 
 .subckt ring vdd vss pcoarse ncoarse pfine nfine sleep sleep_b out
@@ -54,22 +51,9 @@ Xstage3 n2 out rail_p rail_n vdd vss pcoarse ncoarse pfine nfine ring_stage
 * DUMMY LOADS
 * Copies of the buffer input inverter on n1 and n2, on their own switched rail like the buffer.
 XMdhead rail_d sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdp1 dummy1 n1 rail_d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdn1 dummy1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMdp2 dummy2 n2 rail_d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdn2 dummy2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdp1 dummy1 n1 rail_d vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdn1 dummy1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMdp2 dummy2 n2 rail_d vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdn2 dummy2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
-* WIRE LOADS
-Cw_n1 n1 vss 1.5f          $ ring nodes are short, 15 um
-Cw_n2 n2 vss 1.5f
-Cw_out out vss 1.5f
-Cw_rail_p rail_p vss 3f    $ rails and bias lines run the length of the ring
-Cw_rail_n rail_n vss 3f
-Cw_rail_d rail_d vss 1f
-Cw_dummy1 dummy1 vss 2f    $ stands in for the buffer second stage
-Cw_dummy2 dummy2 vss 2f
-Cw_pcoarse pcoarse vss 3f
-Cw_ncoarse ncoarse vss 3f
-Cw_pfine pfine vss 3f
-Cw_nfine nfine vss 3f
 .ends

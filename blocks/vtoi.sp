@@ -15,11 +15,4 @@ XMpcopy nfine pfine vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.5
 XMnmaster nfine nfine nfoot vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ nfine diode, ring NMOS unit geometry
 XMnfoot nfoot sleep_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cuts the copy branch in sleep
 
-* WIRE LOADS
-Cw_vtune vtune vss 2f
-Cw_source source vss 2f
-Cw_foot foot vss 1f
-Cw_nfoot nfoot vss 1f
-Cw_pfine pfine vss 3f
-Cw_nfine nfine vss 3f
 .ends

@@ -129,8 +129,37 @@ current of one stage; k is the exponent in f ∝ I^k between the DAC currents of
   of that bench swings rail to rail, so the sign-off divide runs at code 63 and 1.8 V are the check on
   the ring's own swing.
 
+- **Wake after a long sleep, first attempt.** From the leakage equilibrium of a long sleep the DAC gate
+  line settles through the reference diode with a time constant of 17 to 25 ns (gm 130 to 170 uS on
+  about 3 pF), and the IBIAS pin itself needs about 25 ns to come back from vdd, so a precharge must be
+  accurate to about 0.5 mV. A precharge was built with the gate line, pcoarse and ncoarse parked at vdd
+  in sleep and three five-transistor followers (pin to gate line, master to pcoarse, NMOS diode to
+  ncoarse) switched onto the lines in a window after release, with staged turn-off (output switches
+  first, then inputs, then the amplifiers), which removed 40 to 75 mV kicks onto the lines. It missed
+  all the same: 123 ns at tt and 142 ns at ss_hot after 2 us of sleep, 117 ns and 97 ns from the
+  equilibrium, and about 400 ns at ff_hot, because the followers' offsets (1 to 9 mV, from drain-voltage
+  mismatch over the corners) leave a -1% dip of 20 to 30 ns when they hand over. Worse, the off
+  low-threshold pass gate between the follower output and pcoarse leaked into the 4 MOhm filter at
+  ff_hot and held pcoarse 100 mV above the master, so the ring nearly stopped in the trim search. The
+  followers are also feedback amplifiers, which would need a stability row of their own. The precharge
+  was taken out again and band_dac is back to the held gate line of the first cut. A follower that is
+  cascoded or auto-zeroed, and a pass device that cannot leak into the filter node, are the next step.
+- **Summed group currents misread the major carry.** The DAC footer's drop is shared by every group, so
+  superposition fails and the sum of the group currents reads the 31 to 32 step 0.44 LSB low at nominal.
+  The DNL design bench ``dac_dnl`` measures both sides of each carry instead. Under 20 fixed-seed samples
+  the 3-sigma DNL is 0.46, 0.40 and 0.88 LSB at the 7, 15 and 31 carries at tt (0.41, 0.35 and 0.77 at
+  ss_hot), against the plan's 0.25 LSB. Meeting it needs about nine times the unit area.
+
 Output path
 -----------
+
+- **Buffer input threshold above the ring's swing.** The ring stages now swing from about 0.1 V to 1.3 V,
+  centred near 0.7 V at every corner (design bench ``ring_swing``), while the buffer's first inverter
+  switched at 0.82 to 0.94 V. At ff_hot the part of each cycle above that point was so short that the
+  chain never toggled and CLK_OUT stayed low. The first stage is now a low-threshold NMOS of 1.4 um
+  against a PMOS of 0.7 um, which switches at 0.708 to 0.722 V at tt, ss_hot and ff_hot. A PMOS of
+  0.42 um switched at the right point but could not lift its output at ss. The ring's dummy loads on n1
+  and n2 follow the new sizes. CLK_OUT swings rail to rail at all five corners at code 32.
 
 - **Buffer header too small.** A 16 um HVT header left the buffer rail 89 mV low at ss_cold and CLK_OUT
   reached 1.66 V. The high-threshold PMOS is weak at ss and -20 C, so the header is now 48 um (prescaler

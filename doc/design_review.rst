@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before design work started. Each finding below is one that held for the plan,
-with the failing case, its severity, what was done about it and the test or run that covers it. "Pending"
-names the part that will bring the test, and the item stands in ``signoff/pending`` until then.
+The plan was reviewed twice before design work started, the first cut once it had landed, and the plan
+revised after that once more. Each finding below is one that held, with the failing case, its severity,
+what was done about it and the test or run that covers it. "Pending" names the part that will bring the
+test, and the item stands in ``signoff/pending`` until then.
 
 First review
 ------------
@@ -129,3 +130,94 @@ Second review
        takes effect with REF stopped. The bypass asserted through sleep settles the new code's bias after
        release.
      - Logic bench: load in sleep followed by wake-up. A whole-circuit run of this sequence is pending.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The band is out of reach at ss, 1.71 V, 85 C (code 63, 2.131 GHz) and at ff, 1.89 V, -20 C (code 0,
+       2.552 GHz), because the inverters and not the starving devices set the delay (f ∝ I^0.17 at ss_hot).
+     - Critical
+     - ss_hot and ff_cold are locked corners. Each ring stage runs from a reservoir on sp and sn, refilled by
+       long starving units that stay saturated, so f ∝ I^0.47 to I^0.56 and the current needed for 2.44 GHz
+       spreads 1.57 times over the five corners. k of 0.7 at ss_hot, which the plan asks for, is out of
+       reach for this stage (design notes). The DAC range is re-centred.
+     - ``ring_current`` and ``ring_tune`` design benches at five corners and eight crossings; ``tuning``
+       and ``core`` benches at every corner; band and k figures in the design notes.
+   * - V2
+     - After a long sleep the held gate line has leaked to about 10 mV and f needs 461 ns to come within
+       0.5% at ss_hot.
+     - Serious
+     - Not fixed. A precharge through three followers was built and missed (97 to 400 ns), and was taken
+       out again (design notes).
+     - ``wake`` bench runs both cases at every corner and prints the worse; wake_time stands in
+       ``signoff/pending``.
+   * - V3
+     - No bench showed the macro starting from empty capacitors.
+     - Serious
+     - A start-up bench ramps the supply with IBIAS flowing and every capacitor empty.
+     - ``startup`` design bench; figures in the design notes. The band search takes its first wait from it.
+   * - V4
+     - Five corners and the mismatch runs would not fit CI, because each frequency point cost two runs and
+       three benches repeated the trim search.
+     - Serious
+     - The seeding run is gone: with 1 TOhm from every node the whole circuit finds its operating point
+       directly. whole and power, whose locked figures name their benches, search at tt only; tuning
+       searches once at each corner. The wake bench's windows were shortened.
+     - The clean-clone CI time in ``doc/ci.rst``.
+   * - V5
+     - Sign-off benches were Python programs rather than decks.
+     - Moderate
+     - divide, freerun, pushing, sleep and wake are plain decks, with post scripts for divide and wake.
+       The searches (whole, power, tuning, core) and the overlap run stay command benches.
+     - Each deck runs with ngspice and the kit header.
+   * - V6
+     - The fine share of the starving current is 31% at tt against the noise budget's 10 to 15%.
+     - Serious
+     - In part. The share is now 13% at ss_cold, 16% at ss_hot, 22% at tt, 29% at ff_cold and 36% at
+       ff_hot, because the vtoi current rises from ss to ff while the ring needs less current there. A fine
+       current that follows the coarse current would close it.
+     - ``ring_tune`` design bench prints the share at every corner; the noise bench comes with the model.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The wake budget relied on the hold, which needs about 90 ns to recharge the gate line from IBIAS.
+     - Critical
+     - Not fixed; see V2.
+     - ``wake`` bench, long-sleep case, at every corner.
+   * - W2
+     - With a fixed wait per decision the search did not fit 256 cycles.
+     - Serious
+     - Settling of every step size recorded, so each bit of the search can take its own wait.
+     - ``dac_step`` design bench at tt, ss_hot and ff_hot; table in the design notes. The cocotb search
+       bench comes with the band search.
+   * - W3
+     - The first window after power-up could count a ring whose bias was still charging.
+     - Serious
+     - The start-up time from empty capacitors is recorded for the search's first wait.
+     - ``startup`` design bench; the d_cosim run comes with the band search.
+   * - W4
+     - The CI budget assumed every core busy.
+     - Moderate
+     - Longest benches first; the budget is about 170 CPU minutes.
+     - The clean-clone CI time in ``doc/ci.rst``.

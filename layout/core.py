@@ -518,27 +518,59 @@ def starving_group(stage, kind, rail, node, up, index):
                  exits={bias[-1]: "left", bias[0]: "right"} if fine else {bias[0]: "right"})
 
 
-def inverter(one, nets, towards):
-    (drain, gate, source, _), model, w, l = one
-    drain, gate, source = (nets.get(net, net) for net in (drain, gate, source))
-    count, width = fingers(w, FINGER_W["inverter_p" if model.startswith("p") else "inverter_n"])
-    columns, gates = chain(source, [(drain, gate, count)])
-    side = "above" if towards == "above" else "below"
-    return Group(model, width, l, columns, gates, up={drain} if side == "above" else {source},
-                 bars={gate: side}, exits={gate: "left"})
+def strip(cell, x, y, w, l, model, count, bare=()):
+    """One diffusion strip of count gates; returns the column centres. Columns in bare get no mcon."""
+    width = (count + 1) * CONTACT + count * l
+    top = y + w
+    cell.box(DIFF, x, y, x + width, top)
+    pfet = model.startswith("pfet")
+    cell.box(PSDM if pfet else NSDM, x - 0.125, y - 0.125, x + width + 0.125, top + 0.125)
+    if "lvt" in model:
+        cell.box(LVTN, x - 0.18, y - 0.18, x + width + 0.18, top + 0.18)
+    centres = []
+    for index in range(count + 1):
+        centre = snap(x + CONTACT / 2 + index * (CONTACT + l))
+        cuts = spread(y + 0.06, top - 0.06, 0.17, 0.34)
+        for cy in cuts:
+            cell.square(LICON, centre, cy, 0.17)
+        li0, li1 = cuts[0] - 0.165, cuts[-1] + 0.165
+        cell.box(LI, centre - 0.085, li0, centre + 0.085, li1)
+        if index not in bare:
+            metal = spread(li0, li1, 0.17, 0.36)
+            for cy in metal:
+                cell.square(MCON, centre, cy, 0.17)
+            cell.box(MET1, centre - 0.115, metal[0] - 0.145, centre + 0.115, metal[-1] + 0.145)
+        centres.append(centre)
+    return centres
 
 
-def dummy_load(part, name, towards):
-    nets, model, w, l = part[name]
-    side = "above" if towards == "above" else "below"
-    return Group(model, w, l, [nets[2], nets[0]], [nets[1]], up={nets[0]} if side == "above" else {nets[2]},
-                 bars={nets[1]: side}, exits={nets[1]: "left"})
+def gate_pad(cell, x, y):
+    """Poly pad with one licon and its li."""
+    cell.box(POLY, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    cell.square(LICON, x, y, 0.17)
+    cell.box(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    cell.box(LI, x - 0.165, y - 0.085, x + 0.165, y + 0.085)
+
+
+def track(cell, y, x0, x1):
+    cell.box(MET2, min(x0, x1) - 0.185, y - 0.15, max(x0, x1) + 0.185, y + 0.15)
+
+
+def drop(cell, x, y_from, y_to):
+    """met1 from a column's mcons to a met2 track, with the via1 on the track."""
+    cell.box(MET1, x - 0.115, min(y_from, y_to), x + 0.115, max(y_from, y_to))
+    cell.via1(x, y_to)
+
+
+def extend(cell, x, y0, y1):
+    cell.box(MET3, x - 0.165, y0, x + 0.165, y1)
 
 
 def ring():
     cell, part = Cell("ring"), devices("ring")
     stage_part = devices("ring", "ring_stage")
     instances = sorted(name for name, one in part.items() if one[1] == "ring_stage")
+    count = len(instances)
     stage_ports = next(line.split()[2:] for line in (ROOT / "blocks" / "ring.sp").read_text().splitlines()
                        if line.startswith(".subckt ring_stage"))
     stage_nets = []
@@ -548,82 +580,207 @@ def ring():
         stage_nets.append(nets)
 
     nets, model, w, l = part["XMfoot"]
-    count, width = fingers(w, FINGER_W["footer"])
-    footer = Group(model, width, l, *chain(nets[2], [(nets[0], nets[1], count)]), up={nets[0]})
-
+    fcount, width = fingers(w, FINGER_W["footer"])
+    footer = Group(model, width, l, *chain(nets[2], [(nets[0], nets[1], fcount)]), up={nets[0]})
     nets, model, w, l = part["XMhead"]
-    count, width = fingers(w, FINGER_W["header"])
-    header = Group(model, width, l, *chain(nets[2], [(nets[0], nets[1], count)]), up={nets[2]})
+    hcount, width = fingers(w, FINGER_W["header"])
+    header = Group(model, width, l, *chain(nets[2], [(nets[0], nets[1], hcount)]), up={nets[2]})
     dnets, dmodel, dw, dl = part["XMdhead"]
-    count, width = fingers(dw, FINGER_W["header"])
-    dummy_header = Group(dmodel, width, dl, *chain(dnets[2], [(dnets[0], dnets[1], count)]), up={dnets[2]})
+    dcount, width = fingers(dw, FINGER_W["header"])
+    dummy_header = Group(dmodel, width, dl, *chain(dnets[2], [(dnets[0], dnets[1], dcount)]), up={dnets[2]})
 
     # Both starving rows keep one pitch, so stage k of each row lines up.
-    count = len(instances)
     nstarve = [starving_group(stage_part, "nfet", "rail_n", "sn", "node", index) for index in range(1, count + 1)]
     pstarve = [starving_group(stage_part, "pfet", "rail_p", "sp", "rail", index) for index in range(1, count + 1)]
     pitch = max(group.width for group in pstarve + nstarve) + 0.92
     x0 = 0.5
-
-    # Inverters sit together in the middle stage's span, so the three ring nodes stay short.
-    pdev = next(one for one in stage_part.values() if one[1].startswith("pfet") and one[0][2] == "sp")
-    ndev = next(one for one in stage_part.values() if one[1].startswith("nfet") and one[0][2] == "sn")
-    ninv = [inverter(ndev, nets, "above") for nets in stage_nets]
-    pinv = [inverter(pdev, nets, "below") for nets in stage_nets]
-    nload = [dummy_load(part, name, "above") for name in ("XMdn1", "XMdn2")]
-    pload = [dummy_load(part, name, "below") for name in ("XMdp1", "XMdp2")]
-    pnets, pmodel, pw, pl = part["XMpark"]
-    park = Group(pmodel, pw, pl, [pnets[2], pnets[0]], [pnets[1]], up={pnets[0]}, bars={pnets[1]: "below"},
-                 exits={pnets[1]: "right"})
-    slot = 2.6
-    middle = x0 + pitch * count / 2
-    places = [snap(middle + (index - 2) * slot) for index in range(5)]
-    prow = Row([pload[0], *pinv, pload[1]], x=0)
-    nrow = Row([park, nload[0], *ninv, nload[1]], x=0)
-    prow.places = places
-    # NMOS drain columns line up with the PMOS ones above them.
-    nrow.places = [snap(places[0] - 2.2)] + [snap(place + _drain_x(p) - _drain_x(n)) for place, p, n in
-                                             zip(places, [pload[0], *pinv, pload[1]], [nload[0], *ninv, nload[1]])]
-    for row in (prow, nrow):
-        row.right = max(place + group.width for place, group in zip(row.places, row.groups))
-
     rows = [Row([footer], x=x0), Row(nstarve, x=x0, gap=pitch - nstarve[0].width),
-            _top_aligned(nrow), prow,
             Row(pstarve, x=x0, gap=pitch - pstarve[0].width), Row([header, dummy_header], x=x0)]
     ports = ["vdd", "vss", "pcoarse", "ncoarse", "pfine", "nfine", "sleep", "sleep_b", "out"]
     spines = left_spines([port for port in ports if port != "out"] + ["rail_d"])
-
-    # RESERVOIRS
-    # Each stage's sp and sn capacitors stand right of the rows, on spines that take the tracks.
     caps = [(one[0][0], one[2]) for one in stage_part.values() if one[1].startswith("cap_mim")]
     right = max(row.right for row in rows) + 1.6
     reservoirs = [(f"{net}{index}", side) for index in range(1, count + 1) for net, side in caps]
     for column, (net, _) in enumerate(reservoirs):
         spines.append((snap(right + column * SPINE), net))
     ranks = {f"sp{(count + 1) // 2}": -1, f"sn{(count + 1) // 2}": 1}
-    finish(cell, rows, spines, ports, 3, ranks=ranks, exits=["out"])
-    vss_x = snap(right + len(reservoirs) * SPINE + 2.0)
-    if reservoirs:
-        side = max(size for _, size in reservoirs)
-        y, x = 1.0, vss_x + 2.0
-        for column, (net, size) in enumerate(reservoirs):
-            top_plate, strip = mim_right(cell, x, y, size)
-            sx = right + column * SPINE
-            cell.box(MET4, sx - 0.165, y + size / 2 - 0.5, top_plate[2], y + size / 2 + 0.5)
-            cell.via3(sx, y + size / 2)
-            cell.box(MET3, sx - 0.165, 0.0, sx + 0.165, y + size / 2 + 0.5)
-            cell.box(MET4, strip[0], y + size / 2 - 0.5, x + side + 6.0, y + size / 2 + 0.5)
-            cell.via3(x + side + 5.5, y + size / 2)
-            y += size + 3.0
-        # The reservoirs' vss spine meets the ring's own under the ring, on met4.
-        vss = cell.spines["vss"]
-        cell.box(MET3, x + side + 5.335, -2.0, x + side + 5.665, y)
-        cell.box(MET3, vss - 0.165, -2.0, vss + 0.165, 0.0)
-        cell.box(MET4, vss - 0.165, -1.6, x + side + 5.665, -0.6)
-        cell.via3(vss, -1.1)
-        cell.via3(x + side + 5.5, -1.1)
-        cell.extent = (cell.extent[0], -2.0, x + side + 7.0, max(cell.extent[3], y))
+    finish(cell, rows, spines, ports, 2, ranks=ranks)
+    where = dict((net, x) for x, net in spines)
+    top = inverters(cell, part, stage_part, stage_nets, where, cell.ceiling, right - 1.6)
+    reservoir_bank(cell, reservoirs, right, where)
+    corner = cell.cell.bounding_box()[1]
+    cell.extent = (cell.extent[0], -2.0, corner[0] + 0.18, max(top, corner[1]))
     return cell
+
+
+def inverters(cell, part, stage_part, stage_nets, where, base, right):
+    """The three inverters side by side above the rows, P under N on shared gates, each with its
+    output on li to the next one's gate. A dummy load sits between each pair, on the hop itself;
+    the last output runs back over the N row on met2 and up to the top edge, where the buffer
+    is placed."""
+    count = len(stage_nets)
+    pdev = next(one for one in stage_part.values() if one[1].startswith("pfet") and one[0][2] == "sp")
+    ndev = next(one for one in stage_part.values() if one[1].startswith("nfet") and one[0][2] == "sn")
+    pcount, pw = fingers(pdev[2], FINGER_W["inverter_p"])
+    ncount, nw = fingers(ndev[2], FINGER_W["inverter_n"])
+    assert pcount == ncount and pdev[3] == ndev[3]
+    l = pdev[3]
+    dummies = [(part[f"XMdp{index}"], part[f"XMdn{index}"]) for index in range(1, count)]
+    park = part["XMpark"]
+    inverter_width = (pcount + 1) * CONTACT + pcount * l
+    load_width = 2 * CONTACT + l
+    gap = 0.9                                           # strip to strip, room for the next gate pad
+
+    # PLACES
+    width = load_width + 1.1 + count * inverter_width + (count - 1) * (2 * gap + load_width)
+    park_x = snap(right - 1.0 - width)
+    places, x = [], park_x + load_width + 1.1
+    for index in range(count):
+        places.append(("inverter", snap(x)))
+        x += inverter_width + gap
+        if index < count - 1:
+            places.append(("load", snap(x)))
+            x += load_width + gap
+
+    # HEIGHTS
+    low_tracks = ["rail_d"] + [nets["sp"] for nets in stage_nets]
+    high_tracks = [nets["sn"] for nets in stage_nets]
+    low = [snap(base + 0.55 + index * TRACK) for index in range(len(low_tracks))]
+    p_bottom = snap(low[-1] + 0.55)
+    p_top = snap(p_bottom + pw)
+    hop_y = snap(p_top + 0.35)                          # gate pads and outputs, li
+    n_bottom = snap(p_top + 0.7)
+    wrap_y = snap(n_bottom + park[2] / 2)               # last output back to the first gate, met2
+    n_top = snap(n_bottom + nw)
+    n_high = snap(n_bottom + max([nw, park[2]] + [n[2] for _, n in dummies]))
+    high = [snap(n_high + 0.55 + index * TRACK) for index in range(len(high_tracks))]
+    tap_y = snap(high[-1] + 0.45)
+    top = snap(tap_y + 0.34 + 0.6)
+    left = where["rail_d"] - 0.4
+
+    # N-WELL
+    # It meets the n guard ring of the rows, which ties it to vdd.
+    cell.box(NWELL, park_x - 0.5, base - 0.5, right - 0.5, p_top + 0.18)
+
+    pads, drains, nsources, psources = [], [], {}, {}
+    stage = 0
+    for kind, x in places:
+        if kind == "inverter":
+            nets = stage_nets[stage]
+            psd = strip(cell, x, p_bottom, pw, l, pdev[1], pcount, bare={1})
+            nsd = strip(cell, x, n_bottom, nw, l, ndev[1], ncount, bare={1})
+            psources.setdefault(nets["sp"], []).extend((x, p_bottom + 0.2) for x in psd[0::2])
+            nsources.setdefault(nets["sn"], []).extend(nsd[0::2])
+            drain = psd[1]
+            stage += 1
+        else:
+            (pn, pm, pwd, _), (nn, nm, nwd, _) = dummies[stage - 1]
+            psd = strip(cell, x, p_top - pwd, pwd, l, pm, 1)
+            nsd = strip(cell, x, n_bottom, nwd, l, nm, 1)
+            psources.setdefault(pn[2], []).append((psd[0], p_top - pwd + 0.2))
+            nsources.setdefault(nn[2], []).append(nsd[0])
+            cell.box(MET1, psd[1] - 0.115, p_top - 0.3, psd[1] + 0.115, n_bottom + 0.3)
+            drain = None
+        gates = [snap(x + CONTACT + index * (CONTACT + l)) for index in range(len(psd) - 1)]
+        bottom = p_bottom if kind == "inverter" else p_top - pwd
+        for gx in gates:
+            cell.box(POLY, gx, bottom - 0.13, gx + l, (n_top if kind == "inverter" else n_bottom + nwd) + 0.13)
+        pad = snap(x - 0.45)
+        gate_pad(cell, pad, hop_y)
+        cell.box(POLY, pad, hop_y - 0.165, gates[-1] + l, hop_y + 0.165)
+        pads.append(pad)
+        if drain is not None:
+            cell.box(LI, drain - 0.085, p_top - 0.3, drain + 0.085, n_bottom + 0.3)
+            drains.append(drain)
+
+    # RING NODES
+    inverter_pads = [pad for (kind, _), pad in zip(places, pads) if kind == "inverter"]
+    for index in range(count - 1):
+        cell.box(LI, drains[index] - 0.085, hop_y - 0.085, inverter_pads[index + 1] + 0.165, hop_y + 0.085)
+
+    # PARK SWITCH AND OUTPUT
+    _, pmodel, pwidth, pl = park
+    psd = strip(cell, park_x, n_bottom, pwidth, pl, pmodel, 1, bare={0})
+    source, drain_x = psd
+    cell.box(POLY, park_x + CONTACT, n_bottom - 0.13, park_x + CONTACT + pl, n_bottom + pwidth + 0.4)
+    sleep_y = snap(n_bottom + pwidth + 0.4)
+    sleep_x = snap(drain_x + 0.08)
+    gate_pad(cell, sleep_x, sleep_y)
+    cell.box(POLY, park_x + CONTACT, sleep_y - 0.165, sleep_x, sleep_y + 0.165)
+    cell.mcon(sleep_x, sleep_y)
+    cell.box(MET1, where["sleep"] - 0.16, sleep_y - 0.115, sleep_x + 0.115, sleep_y + 0.115)
+    cell.via1(where["sleep"], sleep_y)
+    cell.via2(where["sleep"], sleep_y)
+    extend(cell, where["sleep"], base - 1.0, sleep_y + 0.165)
+    cell.box(LI, source - 0.085, n_bottom, source + 0.085, tap_y + 0.2)
+    # The return and the riser are minimum width, since they cross the source columns.
+    cell.via1(drain_x, wrap_y)
+    cell.mcon(drains[-1], wrap_y)
+    cell.via1(drains[-1], wrap_y)
+    cell.box(MET2, drain_x - 0.07, wrap_y - 0.07, drains[-1], wrap_y + 0.07)
+    cell.box(LI, drain_x - 0.085, hop_y - 0.085, drain_x + 0.085, n_bottom + 0.2)
+    cell.box(LI, drain_x - 0.085, hop_y - 0.085, inverter_pads[0], hop_y + 0.085)
+    cell.box(MET2, drain_x - 0.07, wrap_y, drain_x + 0.07, top)
+    cell.label(MET2, "out", drain_x, top - 0.2)
+    cell.exits = {"out": (drain_x, top - 0.2)}
+
+    # STARVED SOURCES
+    for net, y in zip(low_tracks, low):
+        xs = [x for x, _ in psources[net]]
+        for x, start in psources[net]:
+            drop(cell, x, start, y)
+        track(cell, y, min(xs + [where[net]]), max(xs + [where[net]]))
+        cell.via2(where[net], y)
+        extend(cell, where[net], base - 1.0, y + 0.165)
+    for net, y in zip(high_tracks, high):
+        xs = nsources[net]
+        for x in xs:
+            drop(cell, x, n_top - 0.2, y)
+        track(cell, y, min(xs + [where[net]]), max(xs + [where[net]]))
+        cell.via2(where[net], y)
+        extend(cell, where[net], base - 1.0, y + 0.165)
+
+    # TOP TAP
+    # Load and park sources reach the vss tap strip on li or met1; the strip ties to the vss spine.
+    cell.box(TAP, left, tap_y, right, tap_y + 0.34)
+    cell.box(PSDM, left - 0.125, tap_y - 0.125, right + 0.125, tap_y + 0.465)
+    for cx in spread(left + 0.3, right - 0.3, 0.17, 0.51):
+        cell.square(LICON, cx, tap_y + 0.17, 0.17)
+    cell.box(LI, left + 0.085, tap_y + 0.085, right - 0.085, tap_y + 0.255)
+    for x in nsources["vss"]:
+        cell.box(MET1, x - 0.115, n_bottom + 0.1, x + 0.115, tap_y + 0.17)
+        cell.mcon(x, tap_y + 0.17)
+    tie(cell, where["vss"], tap_y + 0.17)
+    extend(cell, where["vss"], base - 1.0, tap_y + 0.34)
+    return top
+
+
+def reservoir_bank(cell, reservoirs, right, where):
+    """Reservoirs in two columns, the second offset by half a pitch so its straps pass between the
+    first column's capacitors. Bottom plates go to vss on met4 under the rows."""
+    side = max(size for _, size in reservoirs)
+    pitch = side + 3.0
+    first = snap(right + len(reservoirs) * SPINE + 4.0)
+    second = snap(first + side + 8.0)
+    ends = []
+    for index, (net, size) in enumerate(reservoirs):
+        column, row = index % 2, index // 2
+        x = first if column == 0 else second
+        y = snap(1.0 + row * pitch + column * pitch / 2)
+        top_plate, plate_strip = mim_right(cell, x, y, size)
+        sx, sy = where[net], snap(y + size / 2)
+        cell.box(MET4, sx - 0.165, sy - 0.5, top_plate[2], sy + 0.5)
+        cell.via3(sx, sy)
+        cell.box(MET4, plate_strip[0], sy - 0.5, x + side + 6.0, sy + 0.5)
+        cell.via3(x + side + 5.5, sy)
+        ends.append(sy)
+    vss = where["vss"]
+    for x in (first, second):
+        cell.box(MET3, x + side + 5.335, -2.0, x + side + 5.665, max(ends) + 0.5)
+        cell.via3(x + side + 5.5, -1.1)
+    cell.box(MET3, vss - 0.165, -2.0, vss + 0.165, 0.0)
+    cell.box(MET4, vss - 0.165, -1.6, second + side + 5.665, -0.6)
+    cell.via3(vss, -1.1)
 
 
 def mim_right(cell, x, y, side):
@@ -638,15 +795,6 @@ def mim_right(cell, x, y, side):
         cell.square(VIA3, x + side + 1.4, cy, 0.2)
     cell.box(MET4, x + side + 1.16, y - 0.14, x + side + 1.64, y + side + 0.14)
     return (x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195), (x + side + 1.16, y - 0.14, x + side + 1.64, y + side + 0.14)
-
-
-def _drain_x(group):
-    return CONTACT / 2 + CONTACT + group.l
-
-
-def _top_aligned(row):
-    row.align = "top"
-    return row
 
 
 # BAND DAC
@@ -876,7 +1024,7 @@ def core():
         origin = vtoi_at if block is converter else dac_at
         top.label(MET3, net, origin[0] + block.spines[net], origin[1] + block.ceiling - 0.5)
     x, y = ring_cell.exits["out"]
-    top.label(MET2, "out", ring_at[0] + x + 0.1, ring_at[1] + y)
+    top.label(MET2, "out", ring_at[0] + x, ring_at[1] + y)
     return top
 
 

@@ -148,7 +148,7 @@ IDEAL = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
 def test_worst_transition_planted_unit_in_sixteen_group():
     groups = list(IDEAL)
     groups[4] = 16.5                 # one unit of the 16 group at +50%
-    assert measure.worst_transition(80.0, groups) == 15
+    assert measure.worst_transition(measure.code_currents(80.0, groups)) == 15
 
 
 @pytest.mark.parametrize("msb, bit4, worst", [(32.4, 16.0, 31), (31.6, 16.4, 15)])
@@ -156,7 +156,7 @@ def test_worst_transition_major_carries_both_orders(msb, bit4, worst):
     groups = list(IDEAL)
     groups[5] = msb
     groups[4] = bit4
-    assert measure.worst_transition(80.0, groups) == worst
+    assert measure.worst_transition(measure.code_currents(80.0, groups)) == worst
 
 
 def test_worst_transition_picks_largest_either_way():
@@ -164,13 +164,19 @@ def test_worst_transition_picks_largest_either_way():
     first[3], first[2] = 8.6, 4.2
     second = list(IDEAL)
     second[3], second[2] = 8.2, 4.6
-    assert measure.worst_transition(80.0, first) == 7
-    assert measure.worst_transition(80.0, second) == 3
+    assert measure.worst_transition(measure.code_currents(80.0, first)) == 7
+    assert measure.worst_transition(measure.code_currents(80.0, second)) == 3
 
 
-def test_worst_transition_needs_six_groups():
+def test_code_currents_need_six_groups():
     with pytest.raises(MeasureError):
-        measure.worst_transition(80.0, IDEAL[:5])
+        measure.code_currents(80.0, IDEAL[:5])
+
+
+@pytest.mark.parametrize("currents", [np.arange(63.0), np.append(np.arange(63.0), np.nan)])
+def test_worst_transition_needs_every_code(currents):
+    with pytest.raises(MeasureError):
+        measure.worst_transition(currents)
 
 
 def test_overlap_known_case():
@@ -210,3 +216,48 @@ def test_read_wrdata_garbled(tmp_path, text):
 def test_read_wrdata_missing(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "none.txt", ["v(a)"])
+
+
+def jittered_clock(single_edge_shift):
+    """2.5 GHz clock whose 30th edge after release is moved, as a solver step at a REF edge moves it."""
+    period = 0.4e-9
+    edges = np.arange(200) * period + 0.05e-9
+    edges[30] += single_edge_shift
+    time = np.sort(np.concatenate([edges - 1e-12, edges + 1e-12, edges + period / 2]))
+    value = np.zeros_like(time)
+    for edge in edges:
+        value[(time > edge) & (time < edge + period / 2)] = 1.8
+    return time, value, 1 / period
+
+
+def test_paired_settle_ignores_a_single_moved_edge():
+    time, value, final = jittered_clock(3.2e-12)
+    single = measure.settle_time(time, value, 0.9, 0.0, final, 0.005)
+    paired = measure.settle_time(time, value, 0.9, 0.0, final, 0.005, window=2)
+    assert single > 11e-9
+    assert paired < 1e-9
+
+
+def test_paired_settle_follows_a_real_step():
+    time = np.linspace(0, 60e-9, 600001)
+    phase = np.cumsum(np.where(time < 20e-9, 2.4e9, 2.5e9)) * (time[1] - time[0])
+    value = np.where(np.sin(2 * np.pi * phase) > 0, 1.8, 0.0)
+    settle = measure.settle_time(time, value, 0.9, 0.0, 2.5e9, 0.005, window=2)
+    assert 19.5e-9 < settle < 21.5e-9
+
+
+def test_wide_window_reads_a_slow_drift_late():
+    time = np.linspace(0, 60e-9, 600001)
+    frequency = np.where(time < 20e-9, 2.4e9, 2.5e9)
+    phase = np.cumsum(frequency) * (time[1] - time[0])
+    value = np.where(np.sin(2 * np.pi * phase) > 0, 1.8, 0.0)
+    narrow = measure.settle_time(time, value, 0.9, 0.0, 2.5e9, 0.001, window=1)
+    wide = measure.settle_time(time, value, 0.9, 0.0, 2.5e9, 0.001, window=16)
+    assert 19.5e-9 < narrow < 21e-9
+    assert wide > narrow + 5e-9
+
+
+def test_settle_window_must_be_positive():
+    time, value, final = jittered_clock(0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, value, 0.9, 0.0, final, 0.005, window=0)

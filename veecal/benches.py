@@ -181,32 +181,31 @@ def bench_core(arguments):
     print(f"f_high_ghz = {f_high / 1e9:.5f}")
 
 
-GROUP_CODES = [0, 1, 2, 4, 8, 16, 32]
-
-GROUP_CONTROL = """
+CODE_CONTROL = """
 set num_threads=1
-foreach code_value {codes}
-alterparam code = $code_value
+let code_value = 0
+while code_value < 64
+alterparam code = $&code_value
 reset
 op
 let supply_current = -i(vdd)
-echo "supply_current_$code_value = $&supply_current"
+echo "supply_current_$&code_value = $&supply_current"
+let code_value = code_value + 1
 end
-""".format(codes=" ".join(str(code) for code in GROUP_CODES))
+"""
 
 
 def bench_overlap(arguments):
-    # Every run of a sample uses the same DAC netlist first in its deck, so the seeded draw is the same.
-    figures, _ = simulate(BENCHES / "groups.sp", "groups", {"code": 0, "vtune": 0.9}, control=GROUP_CONTROL)
+    # Every run of a sample uses the same core netlist first in its deck, so the seeded draw is the same.
+    figures, _ = simulate(BENCHES / "groups.sp", "codes", {"code": 0, "vtune": 0.9}, control=CODE_CONTROL)
     try:
-        currents = [figures[f"supply_current_{code}"] for code in GROUP_CODES]
+        currents = [figures[f"supply_current_{code}"] for code in range(64)]
     except KeyError as missing:
         raise SimulationError(f"the operating points printed no {missing}") from None
-    # vtoi draws the same at every code, and the copy branch and the ring follow the DAC, so the
-    # differences are proportional to the group currents, which is all that the worst transition needs.
-    groups = [current - currents[0] for current in currents[1:]]
-    worst = measure.worst_transition(currents[0], groups)
-    report("group currents (uA): " + ", ".join(f"{group * 1e6:.4f}" for group in groups))
+    # vtoi draws the same at every code, and the copy branch and the ring follow the DAC, so the steps
+    # of the supply current are proportional to the DAC's, which is all that the worst transition needs.
+    worst = measure.worst_transition(currents)
+    report(f"largest step {(currents[worst + 1] - currents[worst]) * 1e6:.4f} uA at code {worst}")
     bands = [(core_frequency(code, 0.6), core_frequency(code, 1.2)) for code in (worst, worst + 1)]
     print(f"worst_code = {worst}")
     print(f"worst_pct = {measure.overlap_pct(*bands):.3f}")

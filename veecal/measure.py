@@ -81,24 +81,29 @@ def divide_ratio(time, fast, slow, level):
     return inside / (slow_edges.size - 1)
 
 
-def settle_time(time, value, level, release, final_hz, tolerance, confirm_cycles=20):
+def settle_time(time, value, level, release, final_hz, tolerance, confirm_cycles=20, window=1):
     """Time from release until every later period lies within tolerance of 1/final_hz.
 
     The first period after release is never taken as settled, because the ring starts from a parked node.
+    With a window of N, each period is the mean of N adjacent ones. A REF edge that breaks the solver's
+    step can move a single crossing by a few ps, which reads as a +x%, -x% pair of periods; a window of
+    two halves that error and still follows a real change of frequency within two cycles.
     """
     if final_hz <= 0 or tolerance <= 0:
         raise MeasureError("final frequency and tolerance must be positive")
+    if window < 1:
+        raise MeasureError(f"a window of {window} periods")
     crossings = rising_crossings(time, value, level)
     crossings = crossings[crossings > release]
-    if crossings.size < confirm_cycles + 2:
+    if crossings.size < confirm_cycles + window + 2:
         raise MeasureError(f"{max(crossings.size - 1, 0)} periods after release, "
-                           f"{confirm_cycles + 1} needed")
-    periods = np.diff(crossings)
+                           f"{confirm_cycles + window + 1} needed")
+    periods = (crossings[window:] - crossings[:-window]) / window
     error = np.abs(periods * final_hz - 1.0)
     outside = np.nonzero(error > tolerance)[0]
     if outside.size and outside[-1] >= periods.size - confirm_cycles:
         raise MeasureError("not settled within the simulated time")
-    settled_from = outside[-1] + 1 if outside.size else 0
+    settled_from = outside[-1] + window if outside.size else 0
     return crossings[settled_from] - release
 
 
@@ -124,9 +129,16 @@ def code_currents(base, groups):
     return np.array([base + sum(groups[bit] for bit in range(6) if code >> bit & 1) for code in range(64)])
 
 
-def worst_transition(base, groups):
-    """Code k whose step to k + 1 is the largest, so the overlap of bands k and k + 1 is the least."""
-    steps = np.diff(code_currents(base, groups))
+def worst_transition(currents):
+    """Code k whose step to k + 1 is the largest, so the overlap of bands k and k + 1 is the least.
+
+    currents holds the coarse current of all 64 codes, each measured on its own: the DAC footer is shared
+    by every group, so a sum of group currents misreads the major carries.
+    """
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (64,) or not np.all(np.isfinite(currents)):
+        raise MeasureError(f"{currents.size} code currents, 64 finite values needed")
+    steps = np.diff(currents)
     # Steps of the same carry are equal but for rounding, so the lowest such code is named.
     tied = steps >= steps.max() - 1e-9 * np.abs(steps).max()
     return int(np.flatnonzero(tied)[0])

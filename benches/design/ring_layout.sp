@@ -1,7 +1,7 @@
 ring frequency at one coarse current and 0.9 V tuning, for the schematic and the extracted ring
 .include blocks/vtoi.sp
 .include blocks/ring.sp
-.param icoarse=58u vtune=0.9
+.param icoarse=22u vtune=0.9
 
 * SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd}

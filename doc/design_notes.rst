@@ -120,9 +120,10 @@ current of one stage; k is the exponent in f ∝ I^k between the DAC currents of
   5.2% or more at ss and gives a share of 13% at ss_cold, 16% at ss_hot, 22% at tt, 29% at ff_cold and
   36% at ff_hot. One against four gave 10 to 28% but half-spans of 4.2 to 4.6% at ss. A fine current
   that follows the coarse current (a converter tail copied from the coarse master) would close this.
-- **Band range.** The reference is now 34 units (0.59 uA a unit) and the base 31 units. An ideal-DAC
-  trim search (design bench ``ring_tune``) lands on codes 29, 54, 45, 16 and 6 at tt, ss_cold, ss_hot,
-  ff_cold and ff_hot, and on codes 10 to 44 at the eight crossings, with a step of at most 1.15% of f.
+- **Band range on the schematic.** With a reference of 34 units (0.59 uA a unit) and a base of 31 units,
+  an ideal-DAC trim search (design bench ``ring_tune``) landed on codes 29, 54, 45, 16 and 6 at tt,
+  ss_cold, ss_hot, ff_cold and ff_hot, and on codes 10 to 44 at the eight crossings, with a step of at
+  most 1.15% of f. The range was re-centred later on the extracted core (see Layout).
 - **Divider margin.** The design bench ``rf_range`` divides exactly by 16 up to 4.75, 4.0, 3.5, 6.5 and
   5.5 GHz at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 1.2 times the ring's fastest setting (code
   63 at 1.8 V): 4.14, 3.35, 3.45, 5.01 and 5.03 GHz. ss_hot has the least margin, 1.22 times. The driver
@@ -149,6 +150,90 @@ current of one stage; k is the exponent in f ∝ I^k between the DAC currents of
   The DNL design bench ``dac_dnl`` measures both sides of each carry instead. Under 20 fixed-seed samples
   the 3-sigma DNL is 0.46, 0.40 and 0.88 LSB at the 7, 15 and 31 carries at tt (0.41, 0.35 and 0.77 at
   ss_hot), against the plan's 0.25 LSB. Meeting it needs about nine times the unit area.
+
+Settling
+--------
+
+The search takes its first wait and the wait of each bit from these design-bench figures (schematic).
+
+- **Start-up** (design bench ``startup``): from the end of a 200 ns supply ramp with every capacitor
+  empty and IBIAS flowing, reset released at the end of the ramp and the bypass held closed, f is within
+  0.1% of its settled value at code 32 after 165 ns at tt with the present circuit. With the follower
+  precharge, since removed, the same bench read 168 ns at ss_hot, 111 ns at ss_cold and 102 ns at
+  ff_hot; ff_cold was not run. The first wait of the search is therefore about 6 REF cycles, and the
+  bench is to be run again at the other corners before the search is built.
+- **Code steps** (design bench ``dac_step``, bypass closed, 32-period windows, run while the follower
+  precharge was still in the netlist, which does not act outside the wake window): time to 0.1% for
+  steps up and down, in ns.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Step (codes)
+       - tt
+       - ss_hot
+       - ff_hot
+     * - 32
+       - 75 / 85
+       - 86 / 95
+       - 227 / 218
+     * - 16
+       - 68 / 79
+       - 63 / 117
+       - 219 / 202
+     * - 8
+       - 52 / 47
+       - 42 / 49
+       - 82 / 118
+     * - 4
+       - 27 / 47
+       - 41 / 43
+       - 196 / 122
+     * - 2
+       - 25 / 29
+       - 36 / 93
+       - 226 / 132
+     * - 1
+       - 21 / 25
+       - 29 / 31
+       - 202 / 218
+
+  At ff_hot the figures are set by the solver, whose 20 ps step limit leaves period noise near 0.1% at
+  3.1 GHz, and not by the circuit. ss_cold and ff_cold were not run.
+
+Layout
+------
+
+The core is drawn by ``layout/core.py`` from the block netlists, so a resize needs no change to the
+script. It is clean in Magic and KLayout DRC and matched by netgen (``signoff run signoff/core.toml``).
+
+- **Ring nodes in the general channels.** n1, n2 and out first ran through the met2 channel tracks with
+  met1 stubs across the tap strips, and out also crossed every spine, 5 to 7 fF a node. The extracted
+  ring ran 27% slower than the schematic at a fixed current and the band search ran out of codes at tt.
+  The inverters are now one compact block with shared PMOS and NMOS gates, li hops to the next gate,
+  the dummy loads on the hops and a minimum-width met2 return and riser to the top edge: 2.11, 2.11 and
+  3.14 fF on n1, n2 and out, and the extracted ring is 10% slower than the schematic (2.538 against
+  2.814 GHz at 22 uA, tt, design bench ``ring_layout``). out carries 1 fF more than n1 and n2, because
+  the return from stage 3 to stage 1 spans two cells.
+- **Gate poly between the rows.** A 2 um gap between the inverter PMOS and NMOS added about 0.6 fF a node;
+  it is now 0.7 um, the least that the pad and well spacings allow.
+- **Return across the PMOS source columns.** A 0.3 um met2 return over the sp columns added 1.2 fF of
+  coupling to out; it now runs over the shorter NMOS row.
+- **Port label off its wire.** The out label sat 0.1 um beside the minimum-width riser and LVS split the
+  net in two. Labels are placed on the exit point.
+- **Spacing and enclosure.** Poly contacts 0.23 um from p-diffusion (licon.9 needs 0.235 um), li ends short
+  of the gate bar's contacts (li.5), met1 pads 0.12 um apart on neighbouring tracks, guard-ring contacts
+  closer than 0.17 um at the corners and small met3 pads were all met by moving or growing the shapes.
+- **Latch-up.** DAC array diffusion lay more than 15 um from a substrate tap (Magic's LU.2); tap strips
+  now run under each channel.
+- **Capacitor straps over resistor taps.** met4 straps from the filter capacitors crossed the resistor tap
+  stacks and shorted to vdd; the capacitors now sit beside the resistor meanders.
+- **Common centroid with two odd groups.** Bit 0 and an odd base group left one reference pair out of the
+  full grid; the two odd groups share one mirrored pair.
+- **Band range on the extracted core.** With the range set on the schematic (reference of 34 units),
+  the extracted core needed code 63 at ss_hot and ran out at ss_cold. The reference is now 28 units
+  (0.71 uA a unit), and the trim search on the extracted core lands on codes 28, 57, 47, 13 and 7 at
+  tt, ss_cold, ss_hot, ff_cold and ff_hot (benches ``core`` and ``tuning``).
 
 Output path
 -----------

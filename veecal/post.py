@@ -31,7 +31,59 @@ def divide(folder, vdd):
     print(f"ratio_error_pct = {abs(ratio / 16 - 1) * 100:.4f}")
 
 
-FIGURES = {"divide": divide}
+# WAKE
+# The times follow benches/wake.sp.
+WAKE_CODE = 40
+T_SLEEP = 240e-9
+T_WAKE = 2240e-9
+WAKE_SETTLED = 100e-9   # end of the run, after the bypass has opened
+WAKE_TOLERANCE = 0.005
+WAKE_CASES = {"short": "wave_short.txt", "long": "wave_long.txt"}
+
+
+def wake(folder, vdd):
+    level = vdd / 2
+    names = ["v(clk_out)"] + [f"v(band{bit})" for bit in range(6)]
+    settle, changes = {}, {}
+    for case, file in WAKE_CASES.items():
+        wave = measure.read_wrdata(folder / file, names)
+        time, clock = wave["time"], wave["v(clk_out)"]
+        stop = time[-1]
+        settled = measure.frequency(time, clock, level, stop - WAKE_SETTLED, stop)
+        settle[case] = measure.settle_time(time, clock, level, T_WAKE, settled, WAKE_TOLERANCE, window=2)
+        before = measure.band_code(wave, T_WAKE - 1e-9, level)
+        after = measure.band_code(wave, stop, level)
+        if before != WAKE_CODE:
+            raise measure.MeasureError(f"{case}: band {before} before the release, {WAKE_CODE} was loaded")
+        changes[case] = bin(before ^ after).count("1")
+        print(f"f_settled_{case}_ghz = {settled / 1e9:.5f}")
+        print(f"band_before_{case} = {before}")
+        print(f"band_after_{case} = {after}")
+        print(f"settle_{case}_ns = {settle[case] * 1e9:.2f}")
+    print(f"settle_ns = {max(settle.values()) * 1e9:.2f}")
+    print(f"code_changes = {max(changes.values())}")
+
+
+# START-UP
+# The times follow benches/startup.sp. A single period reads to about 0.1%, so 16 are averaged.
+T_RAMP = 200e-9
+STARTUP_SETTLED = 200e-9
+STARTUP_TOLERANCE = 0.001
+STARTUP_WINDOW = 16
+
+
+def startup(folder, vdd):
+    level = vdd / 2
+    wave = measure.read_wrdata(folder / "wave_startup.txt", ["v(clk_out)"])
+    time, clock = wave["time"], wave["v(clk_out)"]
+    stop = time[-1]
+    settled = measure.frequency(time, clock, level, stop - STARTUP_SETTLED, stop)
+    start = measure.settle_time(time, clock, level, T_RAMP, settled, STARTUP_TOLERANCE, window=STARTUP_WINDOW)
+    print(f"f_settled_ghz = {settled / 1e9:.5f}")
+    print(f"startup_ns = {start * 1e9:.2f}")
+
+
+FIGURES = {"divide": divide, "wake": wake, "startup": startup}
 
 
 def main(argv=None):

@@ -7,15 +7,18 @@ low-pass filtered below 100 kHz and held on its capacitors through sleep. The fi
 V-to-I tuning converter (vtoi) and is not filtered, so the tuning port stays fast. The band code lives in
 always-on logic, so wake-up needs no new search.
 
-This is the first cut: every analog block is transistors, the logic that the circuit needs to run is
-synthesised onto kit cells, and the whole circuit runs at typical. The band search, the Python model, the
-core layout and the datasheet come later.
+Each ring stage runs from small reservoir capacitors on its starving nodes, which the starving devices
+refill at their own current, so the frequency follows the current at every corner. The core (vtoi,
+band_dac and the ring, with the filter resistors and capacitors) is drawn as one cell by a gdstk script,
+is clean in Magic and KLayout DRC and in netgen LVS, and every row that holds it is simulated from its
+extracted netlist. The buffer, the prescaler and the logic (synthesised onto kit cells) stay schematic.
+The band search, the Python model, the logic flow and the datasheet come later.
 
 ```
  IBIAS -> reference diode -[hold]-> band_dac (base + 63 units) -> coarse master -[RC filter, bypass]---> pcoarse, ncoarse -+
  VTUNE -> vtoi (LVT NMOS, poly degeneration) -> fine master ----------------------------------------------> pfine, nfine -----+
                                                                                                                                v
-                                               ring: 3 stages, coarse and fine starving devices in parallel, LVT inverters
+                                               ring: 3 stages, coarse and fine starving devices in parallel, reservoirs on sp and sn
                                                n3 -> buffer -> CLK_OUT (clamped low in sleep)
                                                         +---> prescaler TSPC /16 -> DIV_OUT (clamped low in sleep)
  REF -> PD-forced gate -> logic: band latches, BAND_LOAD, pending flag, PD synchroniser, bypass count -> BAND, DONE, FAULT
@@ -70,16 +73,23 @@ pushing runs use the core and output path with the band code driven directly.
 
 ## Use
 
-The project needs the sign-off tool `signoff` on the PATH, with ngspice, Yosys (with read_slang) and Icarus
-Verilog, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off; the first cut ends on `SIGNOFF OPEN`, with every open item listed in `signoff/pending`.
+The project needs the sign-off tool `signoff` on the PATH, with ngspice, Yosys (with read_slang), Icarus
+Verilog, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, and the Python packages numpy and
+gdstk. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; the project ends on
+`SIGNOFF OPEN` today, with every open item listed in `signoff/pending`.
+
+The core's GDS is drawn from the block netlists into `build/layout/core.gds` (it is never committed):
+
+    make layout
 
 The main job runs the band search on the transistors at typical and then the whole circuit, with its logic
 cells, at the chosen band, and prints the frequency, power and band:
 
     make whole
 
-The tests are the project's unit tests, the logic benches in Icarus and the whole sign-off run:
+The tests are the project's unit tests, the logic benches in Icarus and the two sign-off runs, the whole
+macro (`signoff/veecal.toml`) and the drawn core alone with its DRC, LVS and planted layout fault
+(`signoff/core.toml`):
 
     make test
 
@@ -90,11 +100,12 @@ the gm/ID and inverter delay tables that the sizes were taken from into `build/t
 
 | Path | Contents |
 |---|---|
-| blocks/ | one SPICE subcircuit a block, the top level `veecal.sp` and the generated logic netlist |
+| blocks/ | one SPICE subcircuit a block, the core `core.sp`, the top level `veecal.sp` and the generated logic netlist |
+| layout/ | the gdstk script that draws the core and the script that makes its picture |
 | rtl/, syn/, mk/ | the logic in SystemVerilog, its Yosys script and SPICE writer, and its make rules |
-| benches/ | the sign-off benches; `benches/design/` holds the block benches used while sizing |
-| veecal/ | measurement, band-search and command-bench code |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| benches/ | the sign-off benches; `benches/design/` holds the block benches used while sizing, and the crossings |
+| veecal/ | measurement, band-search, post-script and command-bench code |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tools/ | the gm/ID and delay table sweep |
-| tests/ | unit tests of the measurement code and the logic benches |
-| doc/ | design review, design notes and CI timing |
+| tests/ | unit tests of the measurement code, the logic benches and the planted faults |
+| doc/ | design review, design notes, CI timing and the core layout picture |

@@ -2,9 +2,11 @@ veecal power-down current with REF running
 .param code=32 vtune=0.9 supply_step=0 ref_on=1 pd_at_start=1 t_sleep=1 t_wake=2 rail_start=0.9 div_state=0
 .include benches/whole_stimulus.sp
 
-* Switched rails and the divider's last state are forced at the start of sleep.
+* Switched rails and the divider's last state are forced at the start of sleep. The ring's rails carry
+* the flat names of the extracted core.
 .ic v(xdut.xbuffer.vbuf)={rail_start} v(xdut.xprescaler.vpre)={rail_start}
-.ic v(xdut.xcore.xring.rail_p)={rail_start} v(xdut.xcore.xring.rail_d)={rail_start} v(xdut.xcore.xring.rail_n)={rail_start}
+.ic v(xdut.xcore.xring_rail_p)={rail_start} v(xdut.xcore.xring_rail_d)={rail_start}
+.ic v(xdut.xcore.xring_rail_n)={rail_start}
 .ic v(xdut.xprescaler.q4)={vdd * div_state} v(xdut.xprescaler.o1)={vdd * (1 - div_state)}
 
 .save i(Vdd) i(Vibias) v(IBIAS)

@@ -73,3 +73,13 @@ def test_wake_without_the_long_case_fails(tmp_path):
     write_wake(tmp_path, "wave_short.txt", 30e-9)
     with pytest.raises(measure.MeasureError):
         post.wake(tmp_path, 1.8)
+
+
+def test_wake_case_that_never_settles_reads_its_whole_window(tmp_path, capsys):
+    write_wake(tmp_path, "wave_short.txt", 30e-9)
+    write_wake(tmp_path, "wave_long.txt", 400e-9)
+    post.wake(tmp_path, 1.8)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["settled_long"] == "0"
+    assert float(printed["settle_long_ns"]) > 290
+    assert printed["settle_ns"] == printed["settle_long_ns"]

@@ -10,6 +10,10 @@ class MeasureError(ValueError):
     """A waveform or figure that cannot give the asked measurement."""
 
 
+class NotSettled(MeasureError):
+    """A waveform that is still outside its tolerance near the end of the simulated time."""
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -102,7 +106,7 @@ def settle_time(time, value, level, release, final_hz, tolerance, confirm_cycles
     error = np.abs(periods * final_hz - 1.0)
     outside = np.nonzero(error > tolerance)[0]
     if outside.size and outside[-1] >= periods.size - confirm_cycles:
-        raise MeasureError("not settled within the simulated time")
+        raise NotSettled("not settled within the simulated time")
     settled_from = outside[-1] + window if outside.size else 0
     return crossings[settled_from] - release
 

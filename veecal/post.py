@@ -42,21 +42,31 @@ WAKE_CASES = {"short": "wave_short.txt", "long": "wave_long.txt"}
 
 
 def wake(folder, vdd):
+    """Both wake cases against the settled frequency of the short one, which is the awake frequency at
+    the loaded code; a case still off at the end of its run reads as its whole window, a lower bound."""
     level = vdd / 2
     names = ["v(clk_out)"] + [f"v(band{bit})" for bit in range(6)]
+    waves = {case: measure.read_wrdata(folder / file, names) for case, file in WAKE_CASES.items()}
+    short = waves["short"]
+    stop = short["time"][-1]
+    settled = measure.frequency(short["time"], short["v(clk_out)"], level, stop - WAKE_SETTLED, stop)
+    print(f"f_settled_ghz = {settled / 1e9:.5f}")
     settle, changes = {}, {}
-    for case, file in WAKE_CASES.items():
-        wave = measure.read_wrdata(folder / file, names)
+    for case, wave in waves.items():
         time, clock = wave["time"], wave["v(clk_out)"]
-        stop = time[-1]
-        settled = measure.frequency(time, clock, level, stop - WAKE_SETTLED, stop)
-        settle[case] = measure.settle_time(time, clock, level, T_WAKE, settled, WAKE_TOLERANCE, window=2)
         before = measure.band_code(wave, T_WAKE - 1e-9, level)
-        after = measure.band_code(wave, stop, level)
+        after = measure.band_code(wave, time[-1], level)
         if before != WAKE_CODE:
             raise measure.MeasureError(f"{case}: band {before} before the release, {WAKE_CODE} was loaded")
         changes[case] = bin(before ^ after).count("1")
-        print(f"f_settled_{case}_ghz = {settled / 1e9:.5f}")
+        try:
+            settle[case] = measure.settle_time(time, clock, level, T_WAKE, settled, WAKE_TOLERANCE, window=2)
+            print(f"settled_{case} = 1")
+        except measure.NotSettled:
+            settle[case] = time[-1] - T_WAKE
+            print(f"settled_{case} = 0")
+        end = measure.frequency(time, clock, level, time[-1] - WAKE_SETTLED, time[-1])
+        print(f"f_end_{case}_ghz = {end / 1e9:.5f}")
         print(f"band_before_{case} = {before}")
         print(f"band_after_{case} = {after}")
         print(f"settle_{case}_ns = {settle[case] * 1e9:.2f}")

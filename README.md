@@ -43,33 +43,54 @@ The band search, the Python model, the logic flow and the datasheet come later.
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet), made by the sign-off run
-`signoff run signoff/veecal.toml` that `.ci/run` made on a clean clone on 2026-12-25 (doc/ci.rst gives
-its time). Each row is judged by signoff against the specification's limit, and the whole list of rows
-and their status is in `build/signoff/veecal/spec/table.md` after a run.
+Every figure below was made by `signoff run signoff/veecal.toml` in the clean-clone `.ci/run` of
+2026-12-25 (doc/ci.rst gives its time), except where a row names another run. The wake figures are
+that run's waveforms read by the present post script (`python3 -m veecal.post wake`), and the core row
+comes from `signoff run signoff/core.toml` run on its own the same day, which ended on SIGNOFF PASS.
+The core (vtoi, band_dac and ring) is its extracted layout in every run; the buffer, prescaler and logic
+are schematic, so each whole-circuit figure is "extracted core, schematic output path". signoff judges every row against the
+specification's limit, and the full table is in `build/signoff/veecal/spec/table.md` after a run.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| whole_in_window, f at the searched band, 0.9 V (GHz) | 2.40 to 2.48 | 2.447 (band 25) | | | met |
-| whole_divides, ratio error at codes 0/63, tuning 0/1.8 V (%) | at most 0.1 | 0 (1.60 to 2.99 GHz) | 0 (1.65 to 2.73 GHz) | 0 (1.58 to 3.17 GHz) | met |
-| free_running, band 32, 0.9 V (GHz) | reported | 2.510 | 2.270 | 2.711 | reported |
-| tuning_low, f at 0.6 V in the searched band (GHz) | at most 2.40 | 2.197 | 2.284 | 2.094 | met on the schematic |
-| tuning_high, f at 1.2 V in the searched band (GHz) | at least 2.48 | 2.628 | 2.567 | 2.674 | met on the schematic |
-| band searched at 0.9 V (transistor trim search) | codes 4 to 59 (plan) | 25 | 60 | 7 | ss_cold has 3 codes to spare |
-| half-spans below and above 0.9 V (%) | each at least 5 (plan) | 10.3 / 7.3 | 6.6 / 4.95 | 14.2 / 9.6 | ss_cold upper half short |
-| band_overlap, worst of 20 samples (%) | at least 50 | 97.48 | 97.39 | | met on the schematic |
-| supply_pushing at band 32 (GHz/V) | at most 1 (stretch) | 0.94 | 1.25 | 0.79 | missed at ss_cold |
-| wake_time after 2 us of sleep (ns) | at most 100 | 18.5 | 3.0 | 31.1 | met |
-| wake_code_held (bits) | 0 | 0 | 0 | 0 | met |
-| powerdown_current (uA) | at most 2 | | | 0.020 | met |
-| active_power at 2.44 GHz (mW) | at most 2.2 | 1.835 | | | met |
-| logic_reset, unknown outputs | 0 | 0 | | | met (Icarus, RTL) |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| band found by the trim search at 0.9 V | codes 4 to 59 (plan) | 29 | 57 | 49 | 14 | 7 | within the plan's range |
+| tuning_low, f at 0.6 V in the band (GHz) | at most 2.40 | 2.232 | 2.337 | 2.343 | 2.136 | 2.147 | met |
+| tuning_high, f at 1.2 V in the band (GHz) | at least 2.48 | 2.627 | 2.541 | 2.530 | 2.744 | 2.721 | met |
+| half-spans below and above 0.9 V (%) | each at least 5 (plan) | 8.4 / 7.8 | 4.4 / 4.0 | 4.2 / 3.5 | 12.6 / 12.3 | 12.3 / 11.2 | short at ss (plan) |
+| whole_in_window, f at the band (GHz) | 2.40 to 2.48 | 2.408 (band 29) | | | | | met |
+| active_power at the band (mW) | at most 2.2 | 1.469 | | | | | met |
+| free_running, band 32, 0.9 V (GHz) | reported | 2.390 | 2.036 | 1.998 | 2.893 | 3.047 | reported |
+| whole_divides, codes 0 and 63, tuning 0 and 1.8 V | at most 0.1% | fails | fails | fails | fails | fails | missed, see below |
+| band_overlap, worst of 20 samples (%) | at least 50 | no value in 9 samples | 91.36 | no value in 14 samples | | | missed, see below |
+| wake_time, after 2 us of sleep (ns) | at most 100 | 84.3 | 162.5 | 23.3 | 170.4 | 70.7 | missed at ss_cold and ff_cold |
+| wake_time, after a long sleep | at most 100 | not settled in 300 ns | not settled | not settled | not settled | not settled | missed, see below |
+| wake_code_held (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| powerdown_current (uA) | at most 2 | | | | | 0.027 | met (run below) |
+| supply_pushing at band 32 (GHz/V) | at most 1 (stretch) | no value | 1.012 | 0.960 | no value | 0.630 | stretch |
+| core_tuning_high, core alone (GHz), band | at least 2.48 | 2.638 (28) | | 2.531 (47) | 2.755 (13) | | met (core run below) |
+| logic_reset, unknown outputs | 0 | 0 | | | | | met (Icarus, RTL) |
 
-The rows of the band search, the model, the noise estimate and the logic flow are not measured yet and
-stand in `signoff/pending`, which CI prints. The tuning and overlap rows are judged on the extracted core
-by the specification and are measured on the schematic until the core is drawn. The whole-circuit
-figures use the logic cells and load their band with BAND_LOAD; the search trials, tuning, overlap and
-pushing runs use the core and output path with the band code driven directly.
+The core is clean in Magic and KLayout DRC and matched by netgen, 59,734 um², and the planted layout fault
+(a DAC unit's gate left off its line) is caught by LVS (`signoff run signoff/core.toml`).
+
+Known misses, each listed in `signoff/pending`:
+
+- The ring now swings from about 0.1 V to between 1.3 and 1.7 V, depending on its current, while the
+  buffer's first stage switches at a fixed 0.72 V. Where the swing's centre moves away from that point
+  (the slowest and fastest settings, and ss at 1.89 V and 85 C) CLK_OUT stops toggling. That is why
+  whole_divides fails at every corner and why band_overlap, whose worst transitions often sit at low
+  codes, gives no value in many samples at tt and ss_hot. An input stage that follows the swing is the
+  fix.
+- wake_time: the held DAC gate line leaks towards its equilibrium in a long sleep and recharges from
+  IBIAS alone after release. A precharge through followers was tried and taken out (doc/design_notes.rst).
+- The sleep run of the clean-clone CI failed on a deck error (the ring rails' extracted names), which is
+  fixed; the powerdown_current figure is from `signoff sim signoff/veecal.toml sleep --corner ff_hot`
+  on the fixed deck.
+
+The rows of the band search, the model, the noise estimate and the logic flow are not built yet and stand
+in `signoff/pending`, which CI prints. The whole-circuit figures use the logic cells and load their band
+with BAND_LOAD; the search trials, tuning, overlap and pushing runs use the core and output path with the
+band code driven directly.
 
 ## Use
 

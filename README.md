@@ -96,8 +96,10 @@ band code driven directly.
 
 The project needs the sign-off tool `signoff` on the PATH, with ngspice, Yosys (with read_slang), Icarus
 Verilog, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, and the Python packages numpy and
-gdstk. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; the project ends on
-`SIGNOFF OPEN` today, with every open item listed in `signoff/pending`.
+gdstk. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The whole macro is meant to
+end on `SIGNOFF OPEN`, with every open item listed in `signoff/pending`; the last clean-clone run ended on
+`SIGNOFF FAIL` on two rows that are listed now and on a sleep-deck error that is fixed (doc/ci.rst), and
+the core's own run ends on `SIGNOFF PASS`.
 
 The core's GDS is drawn from the block netlists into `build/layout/core.gds` (it is never committed):
 

@@ -55,7 +55,9 @@ Core
 Corners
 -------
 
-The first cut, run with the design bench ``ring_current`` (ring with its coarse masters fed from a
+The design-bench figures in this section were taken with the first buffer's input stage (1.5 um of
+gate) as the ring's load; the benches now carry the present stage (2.1 um), which came later (see Output
+path). The first cut, run with the design bench ``ring_current`` (ring with its coarse masters fed from a
 current, vtoi at 0.9 V) before anything was changed. The stage current is the coarse and fine starving
 current of one stage; k is the exponent in f ∝ I^k between the DAC currents of code 32 and code 63.
 

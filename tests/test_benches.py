@@ -24,11 +24,11 @@ def test_parameters_lead_the_body(signoff_environment):
     assert parameter_line < lines.index(".include benches/harness.sp")
 
 
-def test_control_and_tran_replaced(signoff_environment):
+def test_control_replaced_and_tran_kept(signoff_environment):
     template = signoff_environment / "deck.sp"
     template.write_text("title\n.tran 1p 1n\n.control\nrun\n.endc\n.end\n")
-    text = benches.deck_text(template, {"code": 1}, control="op\nprint all", tran="10p 5n")
-    assert ".tran 10p 5n" in text and ".tran 1p 1n" not in text
+    text = benches.deck_text(template, {"code": 1}, control="op\nprint all")
+    assert ".tran 1p 1n" in text
     assert "op\nprint all" in text and "\nrun\n" not in text
 
 

@@ -145,10 +145,18 @@ def test_half_spans_reject_missing():
 IDEAL = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
 
 
+
+def code_currents(base, groups):
+    """Coarse current of every code from the base current and the six group currents (LSB first)."""
+    groups = list(groups)
+    if len(groups) != 6:
+        raise MeasureError(f"{len(groups)} group currents, 6 needed")
+    return np.array([base + sum(groups[bit] for bit in range(6) if code >> bit & 1) for code in range(64)])
+
 def test_worst_transition_planted_unit_in_sixteen_group():
     groups = list(IDEAL)
     groups[4] = 16.5                 # one unit of the 16 group at +50%
-    assert measure.worst_transition(measure.code_currents(80.0, groups)) == 15
+    assert measure.worst_transition(code_currents(80.0, groups)) == 15
 
 
 @pytest.mark.parametrize("msb, bit4, worst", [(32.4, 16.0, 31), (31.6, 16.4, 15)])
@@ -156,7 +164,7 @@ def test_worst_transition_major_carries_both_orders(msb, bit4, worst):
     groups = list(IDEAL)
     groups[5] = msb
     groups[4] = bit4
-    assert measure.worst_transition(measure.code_currents(80.0, groups)) == worst
+    assert measure.worst_transition(code_currents(80.0, groups)) == worst
 
 
 def test_worst_transition_picks_largest_either_way():
@@ -164,13 +172,8 @@ def test_worst_transition_picks_largest_either_way():
     first[3], first[2] = 8.6, 4.2
     second = list(IDEAL)
     second[3], second[2] = 8.2, 4.6
-    assert measure.worst_transition(measure.code_currents(80.0, first)) == 7
-    assert measure.worst_transition(measure.code_currents(80.0, second)) == 3
-
-
-def test_code_currents_need_six_groups():
-    with pytest.raises(MeasureError):
-        measure.code_currents(80.0, IDEAL[:5])
+    assert measure.worst_transition(code_currents(80.0, first)) == 7
+    assert measure.worst_transition(code_currents(80.0, second)) == 3
 
 
 @pytest.mark.parametrize("currents", [np.arange(63.0), np.append(np.arange(63.0), np.nan)])

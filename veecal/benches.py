@@ -15,7 +15,6 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BENCHES = ROOT / "benches"
 RUN_SECONDS = 1800
-RESET_CODE = 32
 
 
 class SimulationError(RuntimeError):
@@ -35,19 +34,17 @@ def supply():
 
 # DECKS
 
-def deck_text(template, parameters, control=None, tran=None):
+def deck_text(template, parameters, control=None):
     """The template with the corner's header and cells in front and the parameters before its body.
 
-    Subcircuits take a parameter when they are expanded, so the parameters must lead. A control block or
-    a .tran line given here replaces the template's own.
+    Subcircuits take a parameter when they are expanded, so the parameters must lead. A control block
+    given here replaces the template's own.
     """
     lines = Path(template).read_text().splitlines()
     if control is not None:
         start = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
         stop = next(i for i, line in enumerate(lines) if line.strip().lower() == ".endc")
         lines = lines[:start + 1] + control.strip().splitlines() + lines[stop:]
-    if tran is not None:
-        lines = [f".tran {tran}" if line.lower().startswith(".tran") else line for line in lines]
     head = [lines[0],
             f".include {environment('SIGNOFF_HEADER')}",
             f".include {environment('SIGNOFF_NETLIST')}",
@@ -56,11 +53,11 @@ def deck_text(template, parameters, control=None, tran=None):
     return "\n".join(head + lines[1:]) + "\n"
 
 
-def simulate(template, folder, parameters, control=None, tran=None):
+def simulate(template, folder, parameters, control=None):
     """Run one deck in its own folder; return the figures it printed and the folder."""
     folder = Path(environment("SIGNOFF_DIR")) / folder
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text(template, parameters, control, tran))
+    (folder / "run.sp").write_text(deck_text(template, parameters, control))
     (folder / ".spiceinit").write_text(
         f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath {ROOT} )\n")
     try:
@@ -86,10 +83,9 @@ def read_clock(folder, names=("v(clk_out)",)):
     return measure.read_wrdata(folder / "wave.txt", list(names))
 
 
-def core_frequency(code, vtune, supply_step=0.0):
-    parameters = {"code": code, "vtune": vtune, "supply_step": supply_step}
-    _, folder = simulate(BENCHES / "core_run.sp", "core_" + name_of(code=code, vtune=vtune,
-                                                                   supply=supply_step), parameters)
+def core_frequency(code, vtune):
+    parameters = {"code": code, "vtune": vtune, "supply_step": 0}
+    _, folder = simulate(BENCHES / "core_run.sp", "core_" + name_of(code=code, vtune=vtune), parameters)
     wave = read_clock(folder)
     return measure.frequency(wave["time"], wave["v(clk_out)"], supply() / 2)
 
@@ -103,16 +99,10 @@ def core_alone_frequency(code, vtune):
     return figures["f_ghz"] * 1e9
 
 
-def whole_parameters(code, vtune, **more):
+def whole_run(code, vtune):
     parameters = {"code": code, "vtune": vtune, "supply_step": 0, "ref_on": 1, "pd_at_start": 0,
                   "t_sleep": 1, "t_wake": 2}
-    parameters.update(more)
-    return parameters
-
-
-def whole_run(code, vtune, tran=None):
-    return simulate(BENCHES / "whole_circuit.sp", name_of(whole=code, vtune=vtune),
-                    whole_parameters(code, vtune), tran=tran)
+    return simulate(BENCHES / "whole_circuit.sp", name_of(whole=code, vtune=vtune), parameters)
 
 
 def report(line):

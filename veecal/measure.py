@@ -125,14 +125,6 @@ def half_spans_pct(f_low, f_mid, f_high):
     return (f_mid - f_low) / f_mid * 100.0, (f_high - f_mid) / f_mid * 100.0
 
 
-def code_currents(base, groups):
-    """Coarse current of every code from the base current and the six group currents (LSB first)."""
-    groups = list(groups)
-    if len(groups) != 6:
-        raise MeasureError(f"{len(groups)} group currents, 6 needed")
-    return np.array([base + sum(groups[bit] for bit in range(6) if code >> bit & 1) for code in range(64)])
-
-
 def worst_transition(currents):
     """Code k whose step to k + 1 is the largest, so the overlap of bands k and k + 1 is the least.
 

@@ -10,7 +10,8 @@ Vsleep sleep 0 0
 Vsleep_b sleep_b 0 {vdd}
 
 * COARSE MASTERS
-* Same masters as band_dac, fed by an ideal current in place of the DAC units.
+* Two master units of the first cut, fed by an ideal current. The bench compares the schematic ring
+* with the extracted one at the same current, so the mirror ratio only sets that current.
 XMmaster_a pcoarse pcoarse vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMmaster_b pcoarse pcoarse vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Icoarse pcoarse 0 {icoarse}
@@ -29,8 +30,8 @@ Xvtoi vdd 0 vtune sleep sleep_b pfine nfine vtoi
 Xring ring_vdd 0 pcoarse ncoarse pfine nfine sleep sleep_b out ring
 
 * BUFFER INPUT STAGE
-XMbn buf out 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMbp buf out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbn buf out 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMbp buf out vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 Cbuf buf 0 10f
 
 .control

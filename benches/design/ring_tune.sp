@@ -53,8 +53,8 @@ Xvtoi vdd 0 vtune sleep sleep_b pfine nfine vtoi
 Xring ring_vdd 0 pcoarse ncoarse pfine nfine sleep sleep_b out ring
 
 * BUFFER INPUT STAGE
-XMbn buf out 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMbp buf out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbn buf out 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMbp buf out vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 Cbuf buf 0 10f
 
 .ic v(xring.n1)=0

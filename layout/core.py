@@ -80,25 +80,32 @@ class Cell:
         kind = LABEL[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=kind[0], texttype=kind[1]))
 
-    def via1(self, x, y):
-        self.square(VIA1, x, y, 0.15)
-        self.box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-        self.box(MET2, x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+    # CUTS
+    # A cut with the metal below and above it, each given as half sizes in x and y.
+    STACKS = {
+        "mcon": (MCON, 0.17, LI, (0.085, 0.085), MET1, (0.115, 0.145)),
+        "via1": (VIA1, 0.15, MET1, (0.13, 0.16), MET2, (0.16, 0.15)),
+        "via2": (VIA2, 0.2, MET2, (0.185, 0.15), MET3, (0.165, 0.165)),
+        "via3": (VIA3, 0.2, MET3, (0.165, 0.19), MET4, (0.165, 0.165)),
+    }
 
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.2)
-        self.box(MET2, x - 0.185, y - 0.15, x + 0.185, y + 0.15)
-        self.box(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-
-    def via3(self, x, y):
-        self.square(VIA3, x, y, 0.2)
-        self.box(MET3, x - 0.165, y - 0.19, x + 0.165, y + 0.19)
-        self.box(MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    def via(self, kind, x, y):
+        cut, side, lower, (lower_x, lower_y), upper, (upper_x, upper_y) = self.STACKS[kind]
+        self.square(cut, x, y, side)
+        self.box(lower, x - lower_x, y - lower_y, x + lower_x, y + lower_y)
+        self.box(upper, x - upper_x, y - upper_y, x + upper_x, y + upper_y)
 
     def mcon(self, x, y):
-        self.square(MCON, x, y, 0.17)
-        self.box(LI, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        self.box(MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+        self.via("mcon", x, y)
+
+    def via1(self, x, y):
+        self.via("via1", x, y)
+
+    def via2(self, x, y):
+        self.via("via2", x, y)
+
+    def via3(self, x, y):
+        self.via("via3", x, y)
 
 
 def spread(start, stop, size, pitch):

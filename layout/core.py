@@ -774,7 +774,7 @@ def reservoir_bank(cell, reservoirs, right, where):
         column, row = index % 2, index // 2
         x = first if column == 0 else second
         y = snap(1.0 + row * pitch + column * pitch / 2)
-        top_plate, plate_strip = mim_right(cell, x, y, size)
+        top_plate, plate_strip = mim(cell, x, y, size, strip="right")
         sx, sy = where[net], snap(y + size / 2)
         cell.box(MET4, sx - 0.165, sy - 0.5, top_plate[2], sy + 0.5)
         cell.via3(sx, sy)
@@ -788,20 +788,6 @@ def reservoir_bank(cell, reservoirs, right, where):
     cell.box(MET3, vss - 0.165, -2.0, vss + 0.165, 0.0)
     cell.box(MET4, vss - 0.165, -1.6, second + side + 5.665, -0.6)
     cell.via3(vss, -1.1)
-
-
-def mim_right(cell, x, y, side):
-    """cap_mim_m3_1 with the bottom plate's met4 strip on the right."""
-    cell.box(CAPM, x, y, x + side, y + side)
-    cell.box(MET3, x - 0.2, y - 0.2, x + side + 1.66, y + side + 0.2)
-    for cx in spread(x + 0.4, x + side - 0.4, 0.2, 0.4):
-        for cy in spread(y + 0.4, y + side - 0.4, 0.2, 0.4):
-            cell.square(VIA3, cx, cy, 0.2)
-    cell.box(MET4, x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
-    for cy in spread(y, y + side, 0.2, 0.4):
-        cell.square(VIA3, x + side + 1.4, cy, 0.2)
-    cell.box(MET4, x + side + 1.16, y - 0.14, x + side + 1.64, y + side + 0.14)
-    return (x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195), (x + side + 1.16, y - 0.14, x + side + 1.64, y + side + 0.14)
 
 
 # BAND DAC
@@ -868,19 +854,22 @@ def stack(cell, x, y):
     cell.box(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
-def mim(cell, x, y, side):
-    """cap_mim_m3_1 as the kit's generator draws it, with the bottom plate's met4 strip on the left.
+def mim(cell, x, y, side, strip="left"):
+    """cap_mim_m3_1 as the kit's generator draws it, with the bottom plate's met4 strip on the given side.
     Returns (top plate met4 box, bottom strip met4 box)."""
+    left, right = (1.66, 0.2) if strip == "left" else (0.2, 1.66)
+    strip_x = x - 1.4 if strip == "left" else x + side + 1.4
     cell.box(CAPM, x, y, x + side, y + side)
-    cell.box(MET3, x - 1.66, y - 0.2, x + side + 0.2, y + side + 0.2)
+    cell.box(MET3, x - left, y - 0.2, x + side + right, y + side + 0.2)
     for cx in spread(x + 0.4, x + side - 0.4, 0.2, 0.4):
         for cy in spread(y + 0.4, y + side - 0.4, 0.2, 0.4):
             cell.square(VIA3, cx, cy, 0.2)
     cell.box(MET4, x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
     for cy in spread(y, y + side, 0.2, 0.4):
-        cell.square(VIA3, x - 1.4, cy, 0.2)
-    cell.box(MET4, x - 1.64, y - 0.14, x - 1.16, y + side + 0.14)
-    return (x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195), (x - 1.64, y - 0.14, x - 1.16, y + side + 0.14)
+        cell.square(VIA3, strip_x, cy, 0.2)
+    bottom = (strip_x - 0.24, y - 0.14, strip_x + 0.24, y + side + 0.14)
+    cell.box(MET4, *bottom)
+    return (x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195), bottom
 
 
 def wrap(groups, widest, x=0.5, gap=0.92):

@@ -115,6 +115,16 @@ def spread(start, stop, size, pitch):
     return [snap(middle + (index - (count - 1) / 2) * pitch) for index in range(count)]
 
 
+def contact_column(cell, centre, y, top):
+    """Diffusion contacts from y to top with their li strap; returns the strap's ends."""
+    cuts = spread(y + 0.06, top - 0.06, 0.17, 0.34)
+    for cy in cuts:
+        cell.square(LICON, centre, cy, 0.17)
+    li0, li1 = cuts[0] - 0.165, cuts[-1] + 0.165
+    cell.box(LI, centre - 0.085, li0, centre + 0.085, li1)
+    return li0, li1
+
+
 # TRANSISTOR ROWS
 # A group is one diffusion strip: columns of source and drain contacts between vertical gates.
 # Every column's met1 runs out to the channel above or below; gates join on poly bars, whose
@@ -188,11 +198,7 @@ class Row:
         # COLUMNS
         for index, net in enumerate(group.columns):
             centre = snap(x + CONTACT / 2 + index * (CONTACT + l))
-            cuts = spread(y + 0.06, top - 0.06, 0.17, 0.34)
-            for cy in cuts:
-                cell.square(LICON, centre, cy, 0.17)
-            li0, li1 = cuts[0] - 0.165, cuts[-1] + 0.165
-            cell.box(LI, centre - 0.085, li0, centre + 0.085, li1)
+            li0, li1 = contact_column(cell, centre, y, top)
             metal = spread(li0, li1, 0.17, 0.36)
             for cy in metal:
                 cell.square(MCON, centre, cy, 0.17)
@@ -537,11 +543,7 @@ def strip(cell, x, y, w, l, model, count, bare=()):
     centres = []
     for index in range(count + 1):
         centre = snap(x + CONTACT / 2 + index * (CONTACT + l))
-        cuts = spread(y + 0.06, top - 0.06, 0.17, 0.34)
-        for cy in cuts:
-            cell.square(LICON, centre, cy, 0.17)
-        li0, li1 = cuts[0] - 0.165, cuts[-1] + 0.165
-        cell.box(LI, centre - 0.085, li0, centre + 0.085, li1)
+        li0, li1 = contact_column(cell, centre, y, top)
         if index not in bare:
             metal = spread(li0, li1, 0.17, 0.36)
             for cy in metal:

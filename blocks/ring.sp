@@ -50,8 +50,8 @@ Xstage3 n2 out rail_p rail_n vdd vss pcoarse ncoarse pfine nfine ring_stage
 
 * DUMMY LOADS
 * Copies of the buffer input inverter on n1 and n2, on their own switched rail like the buffer.
-XMdhead rail_d sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdp1 dummy1 n1 rail_d vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdhead rail_d sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ only the dummies draw on it, so a small header cuts their leakage in sleep
+XMdp1 dummy1 n1 rail_d vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ the buffer input stage, so n1 and n2 carry the load that n3 does
 XMdn1 dummy1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMdp2 dummy2 n2 rail_d vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMdn2 dummy2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38

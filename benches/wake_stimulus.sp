@@ -1,4 +1,3 @@
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include blocks/veecal.sp
 .include blocks/veecal_logic.sp
 .include benches/harness.sp
@@ -35,3 +34,8 @@ Rload load BAND_LOAD 50
 Rpd pd PD 50
 Vcal cal 0 0
 Rcal cal CAL 50
+
+* START
+* n3 is held low for the operating point only. Awake, the ring would otherwise rest at its balanced
+* point, where the solver never starts it.
+.ic v(xdut.n3)=0

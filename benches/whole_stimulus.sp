@@ -37,6 +37,6 @@ Rcal cal CAL 50
 
 * START
 * The operating point lands on the reset state and the awake bias with no seeds, because every node has
-* 1 TOhm to ground (rshunt in the sign-off options). n3 is held low for the operating point only, so the
+* 100 GOhm to ground (rshunt in the sign-off options). n3 is held low for the operating point only, so the
 * ring starts.
 .ic v(xdut.n3)=0

@@ -4,24 +4,43 @@
 XMhead vbuf sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ 35 mV mean drop at ss_cold, HVT gives about 5 kOhm um there
 XMdecap vss vbuf vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ about 140 fF, supplies the CLK_OUT edge charge
 
+* INPUT COUPLING
+* The ring's swing and its centre move with the current and the corner, so n3 is coupled through a
+* capacitor and the first inverter biases itself at its own switching point through Rfb.
+XCin in coupled sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3   $ about 60 fF against 3.9 fF on the coupled node, so 94% of the swing reaches the gates
+
+* Rfb is drawn as two legs joined by a strap, so only the near leg's end capacitance loads the coupled
+* node. A single 38 um leg put another 0.2 fF on n3.
+XRfb_far feedback rfb_middle vss sky130_fd_pr__res_xhigh_po_0p35 l=19   $ 140 kOhm each, 280 kOhm and 18 ns with XCin, 20 periods of the slowest ring
+XRfb_near rfb_middle coupled vss sky130_fd_pr__res_xhigh_po_0p35 l=19
+XMpark coupled sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds the input low in sleep, next to where the bias settles once the ring runs
+
+* The feedback opens in sleep. Through Rfb the parked input would pull a1 low, so CLK_OUT would rise
+* for a moment as the clamp lets go at the release.
+XMfb_n a1 sleep_b feedback vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a few kOhm against Rfb
+XMfb_p a1 sleep feedback vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * FIRST STAGE
-* The ring swings from about 0.1 V to 1.3 V, so this stage switches at about 0.72 V (0.708 to 0.722 V at
-* tt, ss_hot and ff_hot). At 0.88 V the high part of the swing at ff_hot was too short to toggle the chain.
-XMn1 a1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38   $ low threshold and wide for the low switching point, the ring copies it as dummy load
-XMp1 a1 in vbuf vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ half the NMOS, enough to lift a1 at ss, the ring copies it as dummy load
+* The bias settles where the mean of a1 equals the mean of the input, so a switching point below half
+* the rail lowers a1's duty cycle and makes up for the later stages, which shorten CLK_OUT's high time.
+XMn1 a1 coupled vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ n3 sees 3.65 fF against the dummies' 3.06 fF, 0.42 um lost CLK_OUT above 3.5 GHz at tt
+XMp1 a1 coupled vbuf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ p/n 2, switches near 0.8 V at tt
 
 * COMMON STAGE
-XMn2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ fanout 2 on the first stage
-XMp2 a2 a1 vbuf vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ p/n 2, rise and fall within 10% at tt
+* At the top of the range a1 no longer swings rail to rail. The LVT NMOS puts this stage's switching
+* point on a1's mean, which the bias loop holds at the first stage's own, so the partial swing still
+* crosses it in both directions.
+XMn2 a2 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ fanout 2 on the first stage
+XMp2 a2 a1 vbuf vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ p/n 2
 
 * CLOCK BRANCH
-XMn3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ fanout 2
+XMn3 a3 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ fanout 2
 XMp3 a3 a2 vbuf vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78   $ p/n 2
 XMn4 clk_out a3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78   $ about 45 fF with inv_4, 20 fF and wire, fanout 2.2
 XMp4 clk_out a3 vbuf vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98   $ p/n 2
 
 * DIVIDER BRANCH
-XMn5 a5 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ kept small to spare the common stage
+XMn5 a5 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ kept small to spare the common stage
 XMp5 a5 a2 vbuf vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ p/n 2
 XMn6 div_in a5 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ prescaler clock is about 8 fF
 XMp6 div_in a5 vbuf vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38   $ p/n 2
@@ -31,6 +50,8 @@ XMclamp clk_out sleep vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 
 * WIRING
 Cw_vbuf vbuf vss 3f   $ rail strap along the chain
+Cw_coupled coupled vss 1f   $ bottom plate of XCin and the strap to the gates
+Cw_rfb_middle rfb_middle vss 0.3f
 Cw_a1 a1 vss 0.5f
 Cw_a2 a2 vss 1f
 Cw_a3 a3 vss 1f

@@ -38,11 +38,12 @@ def test_main_without_run_folder_fails(monkeypatch):
     assert post.main(["divide"]) == 1
 
 
-def write_wake(folder, name, settle, band=40):
+def write_wake(folder, case, settle, band=40):
     """A clock that runs 4% slow for settle after the release and at 2.4 GHz after it, band held."""
+    name, release = post.WAKE_CASES[case]
     step = 5e-12
-    time = np.arange(post.T_WAKE - 20e-9, post.T_WAKE + 300e-9, step)
-    frequency = np.where(time < post.T_WAKE + settle, 2.304e9, 2.4e9)
+    time = np.arange(release - 20e-9, release + 300e-9, step)
+    frequency = np.where(time < release + settle, 2.304e9, 2.4e9)
     phase = np.cumsum(frequency) * step
     clock = np.where(np.sin(2 * np.pi * phase) > 0, 1.8, 0.0)
     bits = [1.8 if band >> bit & 1 else 0.0 for bit in range(6)]
@@ -52,8 +53,8 @@ def write_wake(folder, name, settle, band=40):
 
 
 def test_wake_prints_the_worse_case(tmp_path, capsys):
-    write_wake(tmp_path, "wave_short.txt", 30e-9)
-    write_wake(tmp_path, "wave_long.txt", 80e-9)
+    write_wake(tmp_path, "short", 30e-9)
+    write_wake(tmp_path, "long", 80e-9)
     post.wake(tmp_path, 1.8)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert 29 < float(printed["settle_short_ns"]) < 32
@@ -63,21 +64,21 @@ def test_wake_prints_the_worse_case(tmp_path, capsys):
 
 
 def test_wake_refuses_a_band_that_was_not_loaded(tmp_path):
-    write_wake(tmp_path, "wave_short.txt", 30e-9, band=41)
-    write_wake(tmp_path, "wave_long.txt", 30e-9)
+    write_wake(tmp_path, "short", 30e-9, band=41)
+    write_wake(tmp_path, "long", 30e-9)
     with pytest.raises(measure.MeasureError):
         post.wake(tmp_path, 1.8)
 
 
 def test_wake_without_the_long_case_fails(tmp_path):
-    write_wake(tmp_path, "wave_short.txt", 30e-9)
+    write_wake(tmp_path, "short", 30e-9)
     with pytest.raises(measure.MeasureError):
         post.wake(tmp_path, 1.8)
 
 
 def test_wake_case_that_never_settles_reads_its_whole_window(tmp_path, capsys):
-    write_wake(tmp_path, "wave_short.txt", 30e-9)
-    write_wake(tmp_path, "wave_long.txt", 400e-9)
+    write_wake(tmp_path, "short", 30e-9)
+    write_wake(tmp_path, "long", 400e-9)
     post.wake(tmp_path, 1.8)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["settled_long"] == "0"

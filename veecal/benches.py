@@ -4,17 +4,20 @@ sign-off rows read."""
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from veecal import measure, search
+from veecal import measure, post, search
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BENCHES = ROOT / "benches"
 RUN_SECONDS = 1800
+WAKE_SECONDS = 3300     # within the bench's 60 minutes
 
 
 class SimulationError(RuntimeError):
@@ -53,7 +56,7 @@ def deck_text(template, parameters, control=None):
     return "\n".join(head + lines[1:]) + "\n"
 
 
-def simulate(template, folder, parameters, control=None):
+def simulate(template, folder, parameters, control=None, seconds=RUN_SECONDS):
     """Run one deck in its own folder; return the figures it printed and the folder."""
     folder = Path(environment("SIGNOFF_DIR")) / folder
     folder.mkdir(parents=True, exist_ok=True)
@@ -62,9 +65,9 @@ def simulate(template, folder, parameters, control=None):
         f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath {ROOT} )\n")
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=RUN_SECONDS)
+                                text=True, timeout=seconds)
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{folder.name}: ngspice ran past {RUN_SECONDS} s") from None
+        raise SimulationError(f"{folder.name}: ngspice ran past {seconds} s") from None
     (folder / "run.log").write_text(result.stdout + result.stderr)
     failed = re.search(r"^\s*(error|.*timestep too small)", result.stdout + result.stderr,
                        re.IGNORECASE | re.MULTILINE)
@@ -201,9 +204,50 @@ def bench_overlap(arguments):
     print(f"worst_pct = {measure.overlap_pct(*bands):.3f}")
 
 
+# WAKE
+# The two cases of benches/wake.sp, each in its own ngspice run, side by side, because together they are
+# the longest bench of the sign-off run.
+WAKE_CONTROL = {
+    "short": """
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 2420n 0 1n
+wrdata wave_short.txt v(clk_out) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
+""",
+    "long": """
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+alterparam first_wake = 0
+alterparam t_sleep = 50n
+alterparam t_ref = 60n
+alterparam t_wake = 100n
+reset
+tran 10p 400n 0 200p
+wrdata wave_long.txt v(clk_out) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
+""",
+}
+
+
+def bench_wake(arguments):
+    def run(case):
+        _, folder = simulate(BENCHES / "wake.sp", f"wake_{case}", {"code": post.WAKE_CODE, "vtune": 0.9},
+                             control=WAKE_CONTROL[case], seconds=WAKE_SECONDS)
+        return folder
+
+    with ThreadPoolExecutor(max_workers=len(WAKE_CONTROL)) as pool:
+        folders = list(pool.map(run, WAKE_CONTROL))
+    here = Path(environment("SIGNOFF_DIR"))
+    for case, folder in zip(WAKE_CONTROL, folders):
+        name = post.WAKE_CASES[case][0]
+        shutil.copyfile(folder / name, here / name)
+    post.wake(here, supply())
+
+
 COMMANDS = {
     "whole": bench_whole, "power": bench_power, "tuning": bench_tuning, "overlap": bench_overlap,
-    "core": bench_core,
+    "core": bench_core, "wake": bench_wake,
 }
 
 

@@ -32,13 +32,11 @@ def divide(folder, vdd):
 
 
 # WAKE
-# The times follow benches/wake.sp.
+# The release times follow benches/wake.sp.
 WAKE_CODE = 40
-T_SLEEP = 240e-9
-T_WAKE = 2240e-9
 WAKE_SETTLED = 100e-9   # end of the run, after the bypass has opened
 WAKE_TOLERANCE = 0.005
-WAKE_CASES = {"short": "wave_short.txt", "long": "wave_long.txt"}
+WAKE_CASES = {"short": ("wave_short.txt", 2120e-9), "long": ("wave_long.txt", 100e-9)}
 
 
 def wake(folder, vdd):
@@ -46,7 +44,7 @@ def wake(folder, vdd):
     the loaded code; a case still off at the end of its run reads as its whole window, a lower bound."""
     level = vdd / 2
     names = ["v(clk_out)"] + [f"v(band{bit})" for bit in range(6)]
-    waves = {case: measure.read_wrdata(folder / file, names) for case, file in WAKE_CASES.items()}
+    waves = {case: measure.read_wrdata(folder / file, names) for case, (file, _) in WAKE_CASES.items()}
     short = waves["short"]
     stop = short["time"][-1]
     settled = measure.frequency(short["time"], short["v(clk_out)"], level, stop - WAKE_SETTLED, stop)
@@ -54,16 +52,17 @@ def wake(folder, vdd):
     settle, changes = {}, {}
     for case, wave in waves.items():
         time, clock = wave["time"], wave["v(clk_out)"]
-        before = measure.band_code(wave, T_WAKE - 1e-9, level)
+        release = WAKE_CASES[case][1]
+        before = measure.band_code(wave, release - 1e-9, level)
         after = measure.band_code(wave, time[-1], level)
         if before != WAKE_CODE:
             raise measure.MeasureError(f"{case}: band {before} before the release, {WAKE_CODE} was loaded")
         changes[case] = bin(before ^ after).count("1")
         try:
-            settle[case] = measure.settle_time(time, clock, level, T_WAKE, settled, WAKE_TOLERANCE, window=2)
+            settle[case] = measure.settle_time(time, clock, level, release, settled, WAKE_TOLERANCE, window=2)
             print(f"settled_{case} = 1")
         except measure.NotSettled:
-            settle[case] = time[-1] - T_WAKE
+            settle[case] = time[-1] - release
             print(f"settled_{case} = 0")
         end = measure.frequency(time, clock, level, time[-1] - WAKE_SETTLED, time[-1])
         print(f"f_end_{case}_ghz = {end / 1e9:.5f}")

@@ -53,6 +53,8 @@ Cbuf buf 0 10f
 set num_threads=1
 save v(vdd) v(out) v(pcoarse) v(ncoarse) v(xdac.ref_gate) v(ibias) v(xdac.master) i(vdd)
 tran 5p 1.3u 0 50p
+set wr_singlescale
+wrdata wake_long.txt v(out) v(xdac.ref_gate) v(pcoarse) v(ncoarse)
 let half = 0.5*v(vdd)[0]
 
 * HELD AND AWAKE LINES

@@ -7,7 +7,8 @@ buffer input capacitance and minimum input swing
 .param period={1/fin}
 .param swing_mv=1800
 .param swing={swing_mv/1000}
-.param low={(vdd-swing)/2}
+.param centre_mv=900
+.param low={centre_mv/1000-swing/2}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -22,6 +23,13 @@ Xisleep sleep 0 0 vdd vdd sleep_b sky130_fd_sc_hd__inv_2
 Vpulse pulse 0 PULSE({low} {low+swing} 0.2n 40p 40p {period/2-40p} {period})
 Rpulse pulse in 1k
 
+* RING DUMMY LOAD
+* The inverter that the ring copies on n1 and n2, driven like the buffer, so n3's load can be compared.
+Vdummy dummy_pulse 0 PULSE({low} {low+swing} 0.2n 40p 40p {period/2-40p} {period})
+Rdummy dummy_pulse dummy_in 1k
+XMdummy_p dummy_out dummy_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMdummy_n dummy_out dummy_in 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
 * DEVICES UNDER TEST
 Xbuffer vdd 0 in sleep sleep_b clk_out div_in buffer
 Xprescaler vdd 0 div_in sleep sleep_b div_out prescaler
@@ -34,16 +42,28 @@ Cdiv_out div_out 0 10f
 
 .control
 set num_threads=1
-save in pulse clk_out div_out i(Vpulse)
+save in pulse clk_out div_out i(Vpulse) dummy_in i(Vdummy)
 
-* Input charge over one full-swing edge pair gives the large-signal capacitance.
-tran 1p 5n 0 1p
-meas tran q_rise integ i(Vpulse) from=2.66n to=2.86n
-meas tran in_low min v(in) from=2n to=5n
-meas tran in_high max v(in) from=2n to=5n
+* Input charge over one rising edge gives the large-signal capacitance, taken over the ring's own
+* swing (0.1 to 1.4 V).
+* The edge is the 140th (57.58 ns). The operating point biases the coupled node with the input low, so
+* its first cycles sit up to a volt above the bias and the gates load n3 differently until it settles.
+alterparam swing_mv = 1300
+alterparam centre_mv = 750
+reset
+tran 1p 60n 0 1p
+meas tran q_rise integ i(Vpulse) from=57.57n to=57.77n
+meas tran in_low min v(in) from=50n to=60n
+meas tran in_high max v(in) from=50n to=60n
+meas tran q_dummy integ i(Vdummy) from=57.57n to=57.77n
+meas tran dummy_low min v(dummy_in) from=50n to=60n
+meas tran dummy_high max v(dummy_in) from=50n to=60n
 let cin_ff = 1e15 * abs(q_rise) / (in_high - in_low)
+let dummy_ff = 1e15 * abs(q_dummy) / (dummy_high - dummy_low)
 echo "cin_ff = $&cin_ff"
+echo "dummy_ff = $&dummy_ff"
 destroy all
+alterparam centre_mv = 900
 
 let min_swing_mv = 0
 foreach mv 1800 1400 1100 900 800 700 600 500 400 300

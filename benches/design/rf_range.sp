@@ -6,7 +6,9 @@ buffer and prescaler division range over input frequency
 .param fmhz=2440
 .param fin={fmhz*1e6}
 .param period={1/fin}
-.param edge={min(50p, period/5)}
+.param edge={period/4}
+.param ring_low=0.15
+.param ring_high=1.35
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -17,10 +19,14 @@ Xbsleep pd 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2
 Xisleep sleep 0 0 vdd vdd sleep_b sky130_fd_sc_hd__inv_2
 
 * RING-LIKE DRIVER
+* The driver runs between the ring's own levels, a little inside the swing that n3 reaches at code 63
+* and 1.8 V at every corner, with edges a quarter period long.
+Vring_low ring_low 0 {ring_low}
+Vring_high ring_high 0 {ring_high}
 Vpulse pulse 0 PULSE(0 {vdd} 0.2n {edge} {edge} {period/2-edge} {period})
 Rpulse pulse gate 100
-XMdn in gate 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMdp in gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdn in gate ring_low 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMdp in gate ring_high vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Cring in 0 4f
 
 * DEVICES UNDER TEST
@@ -35,7 +41,7 @@ Cdiv_out div_out 0 10f
 
 .control
 set num_threads=1
-save in clk_out div_out
+save in gate clk_out div_out
 let f_min_ghz = 0
 let f_max_ghz = 0
 let failed_below = 0
@@ -43,12 +49,15 @@ let failed_above = 0
 
 * Frequencies in MHz, ascending. A point counts only when the division is exact
 * and every lower point above the first success divided as well.
-foreach mhz 200 400 600 800 1000 1500 2000 2440 3000 3500 4000 4250 4500 4750 5000 5500 6000 6500 7000 7500 8000
+foreach mhz 200 400 600 800 1000 1500 2000 2440 3000 3350 3410 3450 3500 3560 4000 4140 4250 4500 4750 5010 5030 5310 5370 5500 6000 6500 7000 7500 8000
   alterparam fmhz = $mhz
   reset
   let f = $mhz * 1e6
   let tstep = 1 / f / 40
-  let tstop = 125 / f
+  * The coupled input settles for 40 ns before the count, since the operating point leaves it a volt
+  * away from where it runs.
+  let lead = 40e-9
+  let tstop = lead + 125 / f
   tran $&tstep $&tstop 0 $&tstep
   let in_a = 0
   let in_b = 0
@@ -58,11 +67,11 @@ foreach mhz 200 400 600 800 1000 1500 2000 2440 3000 3500 4000 4250 4500 4750 50
   let clk_low = 0
   let in_high = 0
   let in_low = 0
-  meas tran in_a when v(in)=0.9 rise=10
-  meas tran in_b when v(in)=0.9 rise=40
-  meas tran div_a when v(div_out)=0.9 rise=3
-  meas tran div_b when v(div_out)=0.9 rise=7
-  let window_start = 60 / f
+  meas tran in_a when v(gate)=0.9 fall=10 td=$&lead
+  meas tran in_b when v(gate)=0.9 fall=40 td=$&lead
+  meas tran div_a when v(div_out)=0.9 rise=3 td=$&lead
+  meas tran div_b when v(div_out)=0.9 rise=7 td=$&lead
+  let window_start = lead + 60 / f
   meas tran clk_high max v(clk_out) from=$&window_start to=$&tstop
   meas tran clk_low min v(clk_out) from=$&window_start to=$&tstop
   meas tran in_high max v(in) from=$&window_start to=$&tstop

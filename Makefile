@@ -26,11 +26,17 @@ layout: build/layout/core.gds
 build/layout/core.gds: layout/core.py blocks/vtoi.sp blocks/band_dac.sp blocks/ring.sp
 	$(PYTHON) layout/core.py $@
 
+# GENERATED NETLISTS
+# band_dac.sp is typed out by its script; sign-off compares a fresh copy with the committed one.
+build/blocks/band_dac.sp: blocks/band_dac.py
+	mkdir -p $(dir $@)
+	$(PYTHON) blocks/band_dac.py $@
+
 # TESTS
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic-build layout
+signoff: logic-build layout build/blocks/band_dac.sp
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 

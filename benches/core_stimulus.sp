@@ -29,5 +29,7 @@ Vbypass_b bypass_b 0 {vdd}
 
 * START
 * The bias is found with no seeds (rshunt in the sign-off options); n3 is held low for the operating point
-* only, so the ring starts.
-.ic v(n3)=0
+* only, so the ring starts. The buffer's coupled input is held low with it, as its park switch leaves it
+* after sleep: self-biased against a resting n3, the coupling capacitor would carry the ring's whole mean
+* and the first stage would drop edges for about 3 ns once the ring runs.
+.ic v(n3)=0 v(xbuffer.coupled)=0

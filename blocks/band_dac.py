@@ -10,18 +10,17 @@ REF_UNITS = 28              # IBIAS / REF_UNITS is the unit current, sized on th
 BASE_UNITS = 31             # always-on units under code 0, 3.03 times range to code 63
 MASTER_UNITS = 8            # PMOS master units, each a ring coarse unit
 COPY_UNITS = 4              # copy and NMOS diode units, half the master current
-# Followers: input pair (nfet_01v8_lvt), mirror load (pfet_01v8) and tail (nfet_01v8 on IBIAS), w and l
-REF_FOLLOWER = {"pair": (4, 1), "load": (8, 0.5), "tail": (15, 0.5)}
-NDRIVE_FOLLOWER = {"pair": (16, 1), "load": (16, 0.5), "tail": (30, 0.5)}
-FOLLOWER_FOOT_W = 16        # follower footer, nfet_01v8
-NDRIVE_CAP = 31.6             # side of the MIM square on the ncoarse follower's output, um
+REF_HOLD = (4, 0.15)        # hold switch on the DAC gate line, w and l
+HOLD_PULLUP = (0.42, 4)     # hold driver pull-up, w and l
+HOLD_DELAY_CAP = (4, 1.5)   # MOS capacitor on the hold driver output, w and l
+REF_CAP = 22                # side of a MIM square on the DAC gate line, um, 0 for none
 HEADER_W = 8                # master and copy headers, pfet_01v8_hvt
 FOOT = (8, 0.5)             # NMOS diode footer scaled from two copy units, w and l
 REF_FOOT_W = 6              # reference footer, nfet_01v8
 DAC_FOOT_W = 16             # DAC footer, nfet_01v8
 FEED_SWITCH = (2, 0.5)      # DAC feed switch, w and l
-BYPASS_N = (12, 0.15)
-BYPASS_P = (12, 0.35)
+BYPASS_N = (4, 0.15)
+BYPASS_P = (4, 0.35)
 FILTER_R_L = 1000           # res_high_po w=0.35, about 1 kOhm per um
 FILTER_R_PARTS = 4
 FILTER_CAP = 31.6           # side of the MIM square on each line, um
@@ -45,21 +44,6 @@ def mim(name, top, bottom, side):
     return f"{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}"
 
 
-def follower(name, source, line, sizes, notes=None):
-    """Unity-gain follower that drives a held line from its diode node."""
-    notes = notes or {}
-    return [
-        mos(f"XM{name}_in", f"{name}_mirror", source, f"{name}_tail", "vss", "nfet_01v8_lvt", *sizes["pair"],
-            notes.get("pair", "")),
-        mos(f"XM{name}_fb", line, line, f"{name}_tail", "vss", "nfet_01v8_lvt", *sizes["pair"]),
-        mos(f"XM{name}_load", f"{name}_mirror", f"{name}_mirror", "vdd", "vdd", "pfet_01v8", *sizes["load"],
-            notes.get("load", "")),
-        mos(f"XM{name}_out", line, f"{name}_mirror", "vdd", "vdd", "pfet_01v8", *sizes["load"]),
-        mos(f"XM{name}_tail", f"{name}_tail", "ibias", "follower_foot", "vss", "nfet_01v8", *sizes["tail"],
-            notes.get("tail", "")),
-    ]
-
-
 def netlist():
     unit_ua = 20 / REF_UNITS
     lines = [
@@ -68,7 +52,7 @@ def netlist():
         "",
         "* REFERENCE",
         "* The footer, not a pin switch, opens in sleep. IBIAS then lifts the diode to vdd, and on wake",
-        "* the diode itself sinks that charge with full gate drive.",
+        "* the diode itself sinks that charge with full gate drive, away from the held gate line.",
     ]
     for index in range(REF_UNITS):
         note = f"{REF_UNITS} units on IBIAS, {unit_ua:.2f} uA a unit" if index == 0 else ""
@@ -76,24 +60,23 @@ def netlist():
     lines += [
         mos("XMref_foot", "ref_foot", "sleep_b", "vss", "vss", "nfet_01v8", REF_FOOT_W, 0.15,
             "2.5 mV at 20 uA, as the DAC footer at code 32"),
-    ]
-    lines += [
+        mos("XMhold_ref", "ibias", "hold_gate", "ref_gate", "vss", "nfet_01v8_lvt", *REF_HOLD,
+            "low threshold for ss_cold, off at -0.75 V gate-source in sleep"),
         "",
-        "* GATE LINE FOLLOWER",
-        "* The gate line and ncoarse are driven by followers from their diode nodes, so a wake restores",
-        "* them at the tail current's slew rate whatever they held. The gate line is clamped to vss in",
-        "* sleep. Left floating, it leaked up to 1.5 to 1.8 V in a long sleep, and the DAC then started",
-        "* with its full current and overshot the ring's frequency by 60%.",
+        "* HOLD SWITCH DRIVER",
+        "* The hold switch opens at once on sleep but closes 15 to 40 ns after release, once the diode",
+        "* has sunk the IBIAS pin charge and the units are back in saturation. Closed at once, it let",
+        "* that charge onto the gate line and put a 40 mV bump on it.",
+        mos("XMhold_up", "hold_gate", "sleep", "vdd", "vdd", "pfet_01v8_hvt", *HOLD_PULLUP,
+            "weak, sets the delay with the MOS capacitor"),
+        mos("XMhold_down", "hold_gate", "sleep", "vss", "vss", "nfet_01v8", 0.42, 0.15,
+            "opens the hold switch at once"),
+        mos("XMhold_delay", "vss", "hold_gate", "vss", "vss", "nfet_01v8", *HOLD_DELAY_CAP,
+            "about 50 fF"),
     ]
-    lines += follower("ref", "ibias", "ref_gate", REF_FOLLOWER, {
-        "pair": "low threshold keeps the tail saturated at ss_cold, L 1 for a small offset",
-        "load": "wide regular PMOS puts the mirror node near the line, so both halves of the pair see one drain voltage",
-        "tail": "about 80 uA at tt, slews the 1.6 pF gate line by 0.8 V in 15 ns; L 0.5 keeps its gate off IBIAS"})
-    lines += [
-        mos("XMfollower_foot", "follower_foot", "sleep_b", "vss", "vss", "nfet_01v8", FOLLOWER_FOOT_W, 0.15,
-            "one footer for both tails, open in sleep"),
-        mos("XMclamp", "ref_gate", "sleep", "vss", "vss", "nfet_01v8", 1, 0.15),
-    ]
+    if REF_CAP:
+        lines.append(mim("XCref", "ref_gate", "vss", REF_CAP)
+                     + "   $ 1 pF beside 1.6 pF of unit gates, smaller wakes worse and settles faster")
 
     lines += ["", "* BASE GROUP"]
     for index in range(BASE_UNITS):
@@ -145,14 +128,7 @@ def netlist():
                      FOOT[0] * COPY_UNITS / MASTER_UNITS, FOOT[1],
                      "14 mV at 27 uA, long for low leakage from the held ncoarse"))
 
-    lines += ["", "* NCOARSE FOLLOWER"]
-    lines += follower("ndrive", "ndiode", "ndrive", NDRIVE_FOLLOWER, {
-        "pair": "wide, so the tail stays saturated while it slews ncoarse up from 0 V",
-        "tail": "about 160 uA at tt, slews 3 pF by 0.7 V in 15 ns"})
-    lines.append(mim("XCndrive", "ndrive", "vss", NDRIVE_CAP)
-                 + "   $ keeps the output pole below the mirror pole while the bypass is open")
-
-    for side, node, body_cap in (("p", "master", "vdd"), ("n", "ndrive", "vss")):
+    for side, node, body_cap in (("p", "master", "vdd"), ("n", "ndiode", "vss")):
         line = "pcoarse" if side == "p" else "ncoarse"
         lines += [
             "",
@@ -167,7 +143,7 @@ def netlist():
             lines.append(text)
         lines += [
             mos(f"XMbypass_{side}n", node, "bypass", line, "vss", "nfet_01v8_lvt", *BYPASS_N,
-                "about 0.4 kOhm with the PMOS, so pcoarse keeps up with the master on a wake" if side == "p" else ""),
+                "about 1 kOhm with the PMOS from 0.75 to 1.2 V" if side == "p" else ""),
             mos(f"XMbypass_{side}p", node, "bypass_b", line, "vdd", "pfet_01v8_lvt", *BYPASS_P),
         ]
         if side == "p":

@@ -4,19 +4,33 @@ CI
 CI runs ``.ci/run`` in a fresh clone. It installs what is missing (make and patch from Debian, pytest,
 numpy and gdstk from PyPI), checks that ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout and signoff
 are on the machine, prints ``signoff/pending`` and runs ``make test``: the unit tests, the logic benches in
-Icarus on the RTL and on the synthesised netlist, a fresh build of the logic netlist, the core's GDS from
-``layout/core.py``, ``signoff run signoff/veecal.toml`` and ``signoff run signoff/core.toml``.
+Icarus on the RTL and on the synthesised netlist, a fresh build of the logic netlist and of band_dac.sp,
+the core's GDS from ``layout/core.py``, ``signoff run signoff/veecal.toml`` and
+``signoff run signoff/core.toml``.
 
 Time
 ----
 
-The last run of ``.ci/run`` on a clean clone, with an empty HOME, on this 8-core machine took 59 min 3 s
-of wall time and 335 CPU minutes, against an aim of 30 and a limit of 45 minutes. It ended on
-``SIGNOFF FAIL`` for the whole macro, on two rows that were not yet listed (whole_divides and
-band_overlap, now in ``signoff/pending``) and on a deck error in the sleep bench (the ring rails' extracted
-names, now fixed), so ``signoff/core.toml`` did not run in it; it was run on its own afterwards.
+The aim is 30 minutes and the limit 45 minutes on this 8-core machine. Neither is met.
 
-The five corners and the extracted core cost about twice the first cut's 169 CPU minutes. The wake bench
-is the longest: its two cases take 18 to 35 minutes a corner on the extracted core, and the sign-off run
-started them only after 28 minutes, so they set the end of the run. The 60 overlap samples take about
-40 CPU minutes and the 20 divide runs about 50. Every run is one ngspice thread.
+One ``signoff run signoff/veecal.toml`` of the present sources in a working tree (the figures of the
+README's results) took 62 min 49 s of wall time and 449 CPU minutes (26,822 s user and 135 s system, by
+``/usr/bin/time``), and ``signoff run signoff/core.toml`` after it about 2 minutes. CLEAN_CLONE
+
+Where the time goes, from that run:
+
+- the whole bench's search and the divide runs start first (signoff follows the order of the rows in the
+  locked limits, not that of the configuration); the 20 divide runs (110 ns each, whole circuit) took
+  about 20 minutes of wall time on 8 cores, 5 to 8 CPU minutes a run;
+- the five free-run decks (240 ns, whole circuit) and the tuning searches followed, then the 60 overlap
+  samples, which took about 15 minutes of wall time;
+- the wake bench started about 40 minutes into the run. Its two cases run side by side at each corner;
+  the long cases took about 15 minutes and the short ones (2.4 us, the ring running before and after
+  the sleep) about 30, so they set the end of the run.
+
+The whole-circuit operating point is found without device bypass (design notes). A 20 ns transient
+took 107 s with ``option bypass=1`` set after the operating point and 110 s without, though it was not
+checked that the running analysis took the option up, so bypass does not seem to be what costs the
+time. The cost is the whole circuit itself: the extracted core with the logic cells and the output path
+at steps of at most 10 ps. Every bench's ``minutes`` is set so that none times out under full load, and
+every run is one ngspice thread. Shorter whole-circuit windows are the next step towards the limit.

@@ -151,6 +151,35 @@ current of one stage; k is the exponent in f ∝ I^k between the DAC currents of
   followers are also feedback amplifiers, which would need a stability row of their own. The precharge
   was taken out again and band_dac is back to the held gate line of the first cut. A follower that is
   cascoded or auto-zeroed, and a pass device that cannot leak into the filter node, are the next step.
+- **Wake after a long sleep, second attempt (taken out).** The hold switch, its delay driver and the
+  1 pF gate-line capacitor were replaced by a five-transistor follower that drove the gate line from the
+  reference diode, and a second follower that drove ncoarse from the NMOS diode, so the lines came back
+  at the tail currents' slew rate from whatever they held, and neither follower ever handed over to
+  another path. In sleep the gate line was clamped to vss: left floating, the follower's output device
+  lifted it to 1.5 to 1.8 V in a long sleep, the DAC woke with its full current and the ring overshot by
+  60%. The design bench ``dac_wake_long`` (core alone, operating point taken asleep, 100 GOhm shunts,
+  2 ps steps at most 10 ps) read f within 0.5% of its awake value 66, 71, 79, 57 and 64 ns after release
+  at tt, ss_cold, ss_hot, ff_cold and ff_hot, on the schematic. The core was drawn with the followers and
+  was DRC and LVS clean at 62,991 um². It failed on the band instead: the followers' offsets were taken
+  to be gain errors that the search trims, but at ss_cold the gate line sat about 8 mV under IBIAS, and
+  on the extracted core the trim search there ended on code 63 with FAULT, f at 0.9 V 2.295 GHz and at
+  1.8 V 2.317 GHz. The followers were taken out and band_dac and the sign-off benches are
+  back to the held gate line. The failures met on the way, each fixed within that design:
+
+  - The ncoarse follower, with a 4/1 um input pair, starved its own tail: the tail went into triode as
+    soon as ncoarse sat far below ndiode, so it slewed 3 pF at about 25 uA and ncoarse needed 80 ns from
+    0 V at ss_cold. A 16/1 um pair with 16 um loads and a 123 uA tail stayed saturated.
+  - Follower tails at L 1 um put about 0.9 pF of gate on the IBIAS node and doubled its settling; at L
+    0.5 um the same currents needed a quarter of the area (ss_hot long-sleep wake from 99 to 95 ns).
+  - With 4 um bypass switches pcoarse trailed the master by 30 to 50 mV during a wake, a 16 ns time
+    constant at ss_hot; 12 um switches brought the long-sleep wake at ss_hot from 95 to 78 ns.
+  - With the bypass open the ncoarse follower drove only the head of its filter resistor and its output
+    pole came up to the mirror pole: 11.4 dB of closed-loop peaking at 224 MHz at tt (AC from IBIAS,
+    extracted core). 2 pF of MIM on its output brought the peaking to at most 0.44 dB over the five
+    corners.
+
+  A third attempt needs a precharge whose accuracy does not rest on a follower's offset: an auto-zeroed
+  or chopped follower, or a replica that is trimmed with the band.
 - **Summed group currents misread the major carry.** The DAC footer's drop is shared by every group, so
   superposition fails and the sum of the group currents reads the 31 to 32 step 0.44 LSB low at nominal.
   The DNL design bench ``dac_dnl`` measures both sides of each carry instead. Under 20 fixed-seed samples
@@ -301,14 +330,31 @@ Output path
   against a PMOS of 0.7 um, which switches at 0.708 to 0.722 V at tt, ss_hot and ff_hot. A PMOS of
   0.42 um switched at the right point but could not lift its output at ss. The ring's dummy loads on n1
   and n2 follow the new sizes. CLK_OUT swings rail to rail at all five corners at code 32.
-- **Buffer dead at ss, 1.89 V, 85 C (open).** At this crossing the ring swings from 0.09 V to 1.72 V, so
-  its centre is at 0.91 V, and the first stage's 0.72 V switching point leaves the low part of each cycle
-  too short: CLK_OUT stays high and the trim search finds no edge (design benches ``ring_swing`` and
-  ``tuning`` in ``benches/design/crossings.toml``). A stage that switches at 0.78 V (NMOS 1.2 um, PMOS
-  1.4 um) toggled both there and at ff_hot, with CLK_OUT only down to 0.22 V at the crossing, so no
-  fixed switching point has margin over a swing centre that moves from 0.70 to 0.91 V. An input stage
-  that follows the swing (AC-coupled and self-biased, or supplied from a replica of the stage's own
-  starving nodes) is the fix; it is listed in ``signoff/pending``.
+- **Buffer dead at ss, 1.89 V, 85 C.** At this crossing the ring swings from 0.09 V to 1.72 V, so its
+  centre is at 0.91 V, and the first stage's 0.72 V switching point left the low part of each cycle too
+  short: CLK_OUT stayed high and the trim search found no edge (design benches ``ring_swing`` and
+  ``tuning`` in ``benches/design/crossings.toml``). A stage that switched at 0.78 V toggled there and at
+  ff_hot but with CLK_OUT only down to 0.22 V, so no fixed switching point has margin over a swing
+  centre that moves from 0.70 to 0.91 V. n3 is now coupled through a 59 fF MIM into an inverter that
+  biases itself at its own switching point through about 280 kOhm of res_xhigh_po (18 ns, 20 periods of
+  the slowest ring). In sleep a small transmission gate opens the feedback and the input is parked low.
+  The design bench ``buffer_range`` (schematic core, buffer and prescaler) divides exactly by 16 at code
+  0 and 63, tuning 0 and 1.8 V, at ss_cold, ss_hot, ff_cold and ff_hot and at ss, 1.89 V, 85 C, with
+  CLK_OUT swinging 1.73 to 1.97 V and a duty cycle of 44 to 49%. Six of the eight crossings were not run
+  with this stage. In the sign-off run of the whole macro (extracted core) the divide bench gives
+  exactly 16 in all 20 runs (codes 0 and 63, tuning 0 and 1.8 V, five corners), where the second buffer
+  gave it in 12.
+- **CLK_OUT glitch at wake.** With the feedback resistor tied to the parked input in sleep, a1 sat near
+  0.19 V while the clamp held CLK_OUT low, and CLK_OUT rose for a moment at the release, before the ring's
+  first edge. The feedback switch fixes it.
+- **n3 loaded three times more than n1 and n2.** A 0.3 pF coupling capacitor passed the whole coupled node
+  (gates, resistor end, park drain, wire) to n3: 8.6 fF against the dummies' 3.06 fF. The capacitor is
+  now 59 fF with a 0.5/1.0 um first inverter, and the feedback resistor is split in two legs so that only
+  one leg's end capacitance sits on the coupled node. n3 now sees 3.67 fF (design bench ``rf_input``,
+  tt), 20% above the dummies. It is listed in ``signoff/pending``.
+- **Small first inverter lost CLK_OUT above 3.5 GHz.** A 0.42/0.84 um first stage swung a1 only from 0.3
+  to 1.3 V, and the regular-threshold common stage switched above a1's mean. Low-threshold NMOS in the
+  common, clock and divider stages put each switching point on its input's mean.
 
 - **Buffer header too small.** A 16 um HVT header left the buffer rail 89 mV low at ss_cold and CLK_OUT
   reached 1.66 V. The high-threshold PMOS is weak at ss and -20 C, so the header is now 48 um (prescaler
@@ -335,9 +381,9 @@ Benches
 -------
 
 - **Time step collapsed at the logic's clock edges.** With trapezoidal integration the whole circuit
-  stopped with "timestep too small" at a REF edge after reset. Gear integration with device bypass runs
-  through, and the truncation-error control is tightened (trtol 1) so that a ring period reads within 0.2%
-  of a 1 ps fixed-step run.
+  stopped with "timestep too small" at a REF edge after reset. Gear integration runs through, and the
+  truncation-error control is tightened (trtol 1) so that a ring period reads within 0.2% of a 1 ps
+  fixed-step run. Device bypass, first used with it, is off now (see below).
 - **Fixed 10 ps steps made sleep as costly as oscillation.** 300 ns of sleep took 240 s. Steps are now
   bounded at 200 ps and set by the truncation error, so sleep runs take long steps.
 - **A supply ramp with inputs already high.** The first whole-circuit deck ramped VDD while BAND_IN sat at
@@ -369,19 +415,67 @@ Benches
   state. Source stepping found the right point at tt with the first-cut blocks but failed at ss_hot and
   with the resized blocks, and the core with its output path failed the same way while the core alone
   converged at once. The cause is the prescaler: with its clock at rest, the dynamic nodes of a TSPC
-  stage have no path to any rail. 1 TOhm from every node to ground (``rshunt=1e12``, about 2 pA a node)
-  gives them one, and the whole circuit then finds its reset state and awake bias with no seeds at all
+  stage have no path to any rail. 1 TOhm from every node to ground (``rshunt=1e12``, about 2 pA a node,
+  since lowered to 100 GOhm, see below) gives them one, and the whole circuit then finds its reset state and awake bias with no seeds at all
   (pcoarse equal to the master node, 0.25 mA at ss_hot). The seeding run is gone and the whole-circuit
   benches are plain decks.
+- **Device bypass accepted a false operating point.** With the self-biased buffer in place (first found
+  with the followers of the second wake attempt as well), the whole circuit's operating point again came
+  out with IBIAS at about 0.06 V, the band latches near mid-rail and 0.2 A drawn, while ngspice reported
+  that true gmin stepping had completed. KCL did not hold at the bias source's gate, so this was not a
+  solution at all. With ``bypass=1`` ngspice skips the evaluation of devices whose voltages barely move,
+  and that let the stepping accept it. On the present core (held gate line) with the free-run stimulus,
+  ``bypass=1`` with 1 TOhm shunts gave IBIAS 0.062 V and 0.217 A at tt and 0.065 V and 0.230 A at
+  ff_cold; without device bypass and with 100 GOhm shunts (``rshunt=1e11``) all five corners converge
+  (tt through true gmin stepping, IBIAS 0.781 V, 0.37 mA). These were operating points of the sign-off
+  free-run deck with its analysis cut to 20 ps, run by hand.
+- **The ring never ran before sleep in the wake bench.** The wake stimulus had no ``.ic`` on n3, so the
+  awake operating point left the ring resting at its balanced point, where the solver never starts it,
+  and the short case slept from a ring that had not run. Its figures from the earlier runs come from a
+  wake that was sound, but its settled frequency was only read after the release. The stimulus now
+  holds n3 low for the operating point, as the other whole-circuit benches do.
+- **Wake bench too long for CI.** With the ring running before sleep, the two wake cases took about 50
+  minutes a corner in one ngspice run. The long case now starts its sleep at the operating point and is
+  released at 100 ns, the short case sleeps from 120 ns, and steps may grow to 1 ns while the ring is
+  parked. The command bench ``wake`` runs the deck's two cases as two ngspice runs side by side and reads
+  both with the post script's code.
+- **Core trials read the AC-coupled buffer's start.** The trials of the search, tuning and overlap
+  benches take the operating point with n3 held low, so the buffer's coupled input biased itself at its
+  switching point against a resting n3, and once the ring ran the coupling capacitor carried the whole
+  of the ring's mean. The first stage dropped edges for the first 2 to 3 ns of the window, worst at
+  ss_cold and high codes: at code 63 the count read 2.257 GHz where the steady period gave 2.494 GHz, so
+  f fell with the code above 56 and the search ended on 63 with FAULT (sign-off run of the working tree,
+  stopped). The trials now hold the coupled input low with n3 for the operating point, which is where
+  the park switch leaves it after sleep, and the same trial reads 2.502 GHz by count and 2.500 GHz by
+  its steady period (run by hand). The whole-circuit benches start their windows after 195 ns and wake
+  from the parked state, so they were not affected.
+- **Whole circuit 2% slower than the core trials (open).** At tt and code 29 the search's core trial
+  reads 2.448 GHz while the whole circuit reads 2.396 GHz in the whole bench's window (195 to 240 ns), so
+  whole_in_window, met with the previous buffer at 2.408 GHz, now misses by 0.2%. A run of the whole deck
+  from 0 ns with the bias lines saved (by hand, tt, code 29) shows where it comes from: with the bypass
+  closed, pcoarse settles at 1.1816 V from 130 ns on, 6.2 mV above the 1.1754 V of the core trial's
+  operating point at the same IBIAS (0.7806 V), and f there is 2.398 GHz. The bypass opened at about
+  200 ns and pcoarse stayed at 1.1821 V to 240 ns, because the filter (4 MOhm, 2 pF) moves it only with
+  its 8 us time constant. The core trial itself, run by hand with the bypass held closed, settles to
+  the same pcoarse (1.1816 V) and 2.398 GHz within 40 ns, so the shift comes with the closed bypass and
+  not with the logic or the whole circuit's wiring. The likely cause is the ring's edges coupling back
+  onto the master node through the closed bypass, which the master diode rectifies; with the bypass
+  open the master sees no ripple and pcoarse should return to the operating point's value over about
+  20 us, which has not been simulated. Either way the frequency measured in the first microseconds after
+  a code change is not the settled one, which matters for the band search as much as for this bench.
+  The bench and the search are to take this up together; whole_in_window is listed in
+  ``signoff/pending``.
+- **Design-bench steps too coarse at 3.4 GHz.** ``dac_wake_long`` with 5 ps steps at most 50 ps read the
+  ring 5% off at ff_cold and ff_hot against 2 ps at most 10 ps, with period noise of 1 to 2%. The wake
+  figures above use the finer steps.
 - **Divider count from the first edges.** The design bench ``rf_chain`` read a ratio of 14.9 at ff, 1.71 V,
   85 C, because it counted from the second DIV_OUT edge, which falls in the prescaler's start from an
   operating point. Counted from 10 ns on, the ratio was exactly 16 at all eight crossings with the first
-  buffer. With the present buffer, whose first stage switches at 0.72 V to suit the ring's swing, it is
+  buffer. With the second buffer, whose first stage switched at 0.72 V to suit the ring's swing, it was
   16 at seven crossings, but at ss_hot and at ss_hot with passives low the bench's rail-to-rail square
-  driver now leaves CLK_OUT between 0.58 and 1.77 V and the count fails: the skewed stage falls fast and
-  rises slowly on a square input. The bench no longer resembles the ring, and the prescaler margin
-  recorded under Corners was taken with the first buffer. The sign-off divide runs, driven by the ring
-  itself at code 0 and 63, are the check of the chain as it is.
+  driver left CLK_OUT between 0.58 and 1.77 V and the count failed: the skewed stage fell fast and rose
+  slowly on a square input. The present AC-coupled stage was not run in ``rf_chain``. The sign-off divide
+  runs, driven by the ring itself at code 0 and 63, are the check of the chain as it is.
 - **Repeated breakpoint samples.** ngspice writes a breakpoint twice at the same time, which the crossing
   code first refused as time running backwards. Equal-time samples are merged, and time that decreases
   still fails.

@@ -157,8 +157,12 @@ Review of the first cut
      - After a long sleep the held gate line has leaked to about 10 mV and f needs 461 ns to come within
        0.5% at ss_hot.
      - Serious
-     - Not fixed. A precharge through three followers was built and missed (97 to 400 ns), and was taken
-       out again (design notes).
+     - Not fixed. A precharge through three switched followers missed (97 to 400 ns) and was taken out.
+       A second attempt drove the gate line and ncoarse from followers that never hand over, with the gate
+       line clamped in sleep: 57 to 79 ns on the schematic core (design bench ``dac_wake_long``), but the
+       follower's offset put the gate line about 8 mV under IBIAS at ss_cold, and on the extracted core the
+       trim search there ended on code 63 with FAULT, so it was taken out too (design notes). Two of three
+       attempts are recorded.
      - ``wake`` bench runs both cases at every corner and prints the worse; wake_time stands in
        ``signoff/pending``.
    * - V3
@@ -170,15 +174,18 @@ Review of the first cut
      - Five corners and the mismatch runs would not fit CI, because each frequency point cost two runs and
        three benches repeated the trim search.
      - Serious
-     - The seeding run is gone: with 1 TOhm from every node the whole circuit finds its operating point
-       directly. whole and power, whose locked figures name their benches, search at tt only; tuning
-       searches once at each corner. The wake bench's windows were shortened.
+     - The seeding run is gone: with 100 GOhm from every node and device bypass off, the whole circuit
+       finds its operating point directly. whole and power, whose locked figures name their benches,
+       search at tt only; tuning searches once at each corner. The wake bench runs its two cases side by
+       side, with the long case released at 100 ns.
      - The clean-clone CI time in ``doc/ci.rst``.
    * - V5
      - Sign-off benches were Python programs rather than decks.
      - Moderate
-     - divide, freerun, pushing, sleep and wake are plain decks, with post scripts for divide and wake.
-       The searches (whole, power, tuning, core) and the overlap run stay command benches.
+     - divide, freerun, pushing, sleep and wake are plain decks, with a post script for divide.
+       The wake deck runs both cases by itself; in sign-off a command bench runs them side by side and
+       reads them with the post script's code. The searches (whole, power, tuning, core) and the overlap
+       run stay command benches.
      - Each deck runs with ngspice and the kit header.
    * - V6
      - The fine share of the starving current is 31% at tt against the noise budget's 10 to 15%.

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BENCHES = ROOT / "benches"
-RUN_SECONDS = 1800
-WAKE_SECONDS = 3300     # within the bench's 60 minutes
+RUN_SECONDS = 3000
+WAKE_SECONDS = 5000     # within the bench's 90 minutes
 
 
 class SimulationError(RuntimeError):

@@ -5,7 +5,8 @@ and Zigbee-class radio, on SKY130 at 1.8 V. A three-stage current-starved invert
 starving currents in parallel. The coarse current comes from a 6-bit band DAC on the 20 uA bias input, is
 low-pass filtered below 100 kHz and held on its capacitors through sleep. The fine current comes from the
 V-to-I tuning converter (vtoi) and is not filtered, so the tuning port stays fast. The band code lives in
-always-on logic, so wake-up needs no new search.
+always-on logic, so wake-up needs no new search. The buffer's first stage is AC-coupled and biases
+itself, so it follows the centre of the ring's swing at every corner.
 
 Each ring stage runs from small reservoir capacitors on its starving nodes, which the starving devices
 refill at their own current, so the frequency follows the current at every corner. The core (vtoi,
@@ -19,8 +20,8 @@ The band search, the Python model, the logic flow and the datasheet come later.
  VTUNE -> vtoi (LVT NMOS, poly degeneration) -> fine master ----------------------------------------------> pfine, nfine -----+
                                                                                                                                v
                                                ring: 3 stages, coarse and fine starving devices in parallel, reservoirs on sp and sn
-                                               n3 -> buffer -> CLK_OUT (clamped low in sleep)
-                                                        +---> prescaler TSPC /16 -> DIV_OUT (clamped low in sleep)
+                                               n3 -> AC-coupled buffer -> CLK_OUT (clamped low in sleep)
+                                                                   +---> prescaler TSPC /16 -> DIV_OUT (clamped low in sleep)
  REF -> PD-forced gate -> logic: band latches, BAND_LOAD, pending flag, PD synchroniser, bypass count -> BAND, DONE, FAULT
  PD  -> kit buffers -> sleep, sleep_b (never through a flop); PD also forces bypass on and the DAC bits off
 ```
@@ -43,49 +44,51 @@ The band search, the Python model, the logic flow and the datasheet come later.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/veecal.toml` in the clean-clone `.ci/run` of
-2026-12-25 (doc/ci.rst gives its time), except where a row names another run. The wake figures are
-that run's waveforms read by the present post script (`python3 -m veecal.post wake`), and the core row
-comes from `signoff run signoff/core.toml` run on its own the same day, which ended on SIGNOFF PASS.
-The core (vtoi, band_dac and ring) is its extracted layout in every run; the buffer, prescaler and logic
-are schematic, so each whole-circuit figure is "extracted core, schematic output path". signoff judges every row against the
-specification's limit, and the full table is in `build/signoff/veecal/spec/table.md` after a run.
+Every figure below was made by one `signoff run signoff/veecal.toml` of the committed sources on
+2026-12-25 (started 21:33 UTC, in the working tree; doc/ci.rst gives its time), except where a row names
+another run; the core row comes from `signoff run signoff/core.toml` run after it. The core (vtoi,
+band_dac and ring) is its extracted layout in every run; the buffer, prescaler and logic are schematic,
+so each whole-circuit figure is "extracted core, schematic output path". signoff judges every row
+against the specification's limit, and the full table is in `build/signoff/veecal/spec/table.md` after a
+run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| band found by the trim search at 0.9 V | codes 4 to 59 (plan) | 29 | 57 | 49 | 14 | 7 | within the plan's range |
-| tuning_low, f at 0.6 V in the band (GHz) | at most 2.40 | 2.232 | 2.337 | 2.343 | 2.136 | 2.147 | met |
-| tuning_high, f at 1.2 V in the band (GHz) | at least 2.48 | 2.627 | 2.541 | 2.530 | 2.744 | 2.721 | met |
-| half-spans below and above 0.9 V (%) | each at least 5 (plan) | 8.4 / 7.8 | 4.4 / 4.0 | 4.2 / 3.5 | 12.6 / 12.3 | 12.3 / 11.2 | short at ss (plan) |
-| whole_in_window, f at the band (GHz) | 2.40 to 2.48 | 2.408 (band 29) | | | | | met |
-| active_power at the band (mW) | at most 2.2 | 1.469 | | | | | met |
-| free_running, band 32, 0.9 V (GHz) | reported | 2.390 | 2.036 | 1.998 | 2.893 | 3.047 | reported |
-| whole_divides, codes 0 and 63, tuning 0 and 1.8 V | at most 0.1% | fails | fails | fails | fails | fails | missed, see below |
-| band_overlap, worst of 20 samples (%) | at least 50 | no value in 9 samples | 91.36 | no value in 14 samples | | | missed, see below |
-| wake_time, after 2 us of sleep (ns) | at most 100 | 84.3 | 162.5 | 23.3 | 170.4 | 70.7 | missed at ss_cold and ff_cold |
+| band found by the trim search at 0.9 V | codes 4 to 59 (plan) | 29 | 59 | 50 | 13 | 6 | within the plan's range |
+| tuning_low, f at 0.6 V in the band (GHz) | at most 2.40 | 2.252 | 2.346 | 2.349 | 2.130 | 2.153 | met |
+| tuning_high, f at 1.2 V in the band (GHz) | at least 2.48 | 2.633 | 2.544 | 2.532 | 2.740 | 2.717 | met |
+| half-spans below and above 0.9 V (%) | each at least 5 (plan) | 8.1 / 7.5 | 4.2 / 3.9 | 4.0 / 3.5 | 13.0 / 11.9 | 12.2 / 10.8 | short at ss (plan) |
+| whole_in_window, f at the band (GHz) | 2.40 to 2.48 | 2.396 (band 29) | | | | | missed, see below |
+| active_power at the band (mW) | at most 2.2 | 1.468 | | | | | met |
+| free_running, band 32, 0.9 V (GHz) | reported | 2.457 | 2.013 | 2.167 | 2.889 | 3.047 | reported |
+| whole_divides, codes 0 and 63, tuning 0 and 1.8 V | at most 0.1% | 0 in 4 runs | 0 in 4 | 0 in 4 | 0 in 4 | 0 in 4 | met (exactly 16 in all 20) |
+| band_overlap, worst of 20 samples (%) | at least 50 | 92.92 | 91.51 | 91.93 | | | met |
+| wake_time, after 2 us of sleep (ns) | at most 100 | 97.2 | 112.9 | 78.5 | 88.3 | 83.7 | missed at ss_cold |
 | wake_time, after a long sleep | at most 100 | not settled in 300 ns | not settled | not settled | not settled | not settled | missed, see below |
 | wake_code_held (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| powerdown_current (uA) | at most 2 | | | | | 0.027 | met (run below) |
-| supply_pushing at band 32 (GHz/V) | at most 1 (stretch) | no value | 1.012 | 0.960 | no value | 0.630 | stretch |
-| core_tuning_high, core alone (GHz), band | at least 2.48 | 2.638 (28) | | 2.531 (47) | 2.755 (13) | | met (core run below) |
+| powerdown_current (uA) | at most 2 | | | | | 0.058 | met |
+| supply_pushing at band 32 (GHz/V) | at most 1 (stretch) | 0.824 | 1.078 | 1.025 | 0.701 | 0.700 | stretch, missed at ss |
+| core_tuning_high, core alone (GHz), band | at least 2.48 | 2.635 (27) | | 2.528 (46) | 2.741 (12) | | met (core run) |
 | logic_reset, unknown outputs | 0 | 0 | | | | | met (Icarus, RTL) |
 
 The core is clean in Magic and KLayout DRC and matched by netgen, 59,734 um², and the planted layout fault
-(a DAC unit's gate left off its line) is caught by LVS (`signoff run signoff/core.toml`).
+(a DAC unit's gate left off its line) is caught by LVS; that run (`signoff run signoff/core.toml`, after
+the macro's run) ended on SIGNOFF PASS. In the long-sleep wake case f is still 40% (ss_cold), 24%
+(ss_hot), 9% (tt), 3.4% (ff_cold) and 2.5% (ff_hot) low 300 ns after release.
 
 Known misses, each listed in `signoff/pending`:
 
-- The ring now swings from about 0.1 V to between 1.3 and 1.7 V, depending on its current, while the
-  buffer's first stage switches at a fixed 0.72 V. Where the swing's centre moves away from that point
-  (the slowest and fastest settings, and ss at 1.89 V and 85 C) CLK_OUT stops toggling. That is why
-  whole_divides fails at every corner and why band_overlap, whose worst transitions often sit at low
-  codes, gives no value in many samples at tt and ss_hot. An input stage that follows the swing is the
-  fix.
+- whole_in_window: the search's core trials take their bias from an operating point with the filter
+  bypass open, while the whole circuit runs 40 ns past the bypass's opening, still on the bias that it
+  settled to with the bypass closed, 6 mV higher on pcoarse and 2% slower; the filter moves it back only
+  over microseconds (doc/design_notes.rst). At band 29 the whole circuit reads 2.396 GHz, 0.2% under
+  the window. It was met at 2.408 GHz with the previous buffer, whose lighter load on n3 left the ring
+  0.5% faster.
 - wake_time: the held DAC gate line leaks towards its equilibrium in a long sleep and recharges from
-  IBIAS alone after release. A precharge through followers was tried and taken out (doc/design_notes.rst).
-- The sleep run of the clean-clone CI failed on a deck error (the ring rails' extracted names), which is
-  fixed; the powerdown_current figure is from `signoff sim signoff/veecal.toml sleep --corner ff_hot`
-  on the fixed deck.
+  IBIAS alone after release. Two precharges were tried and taken out (doc/design_notes.rst).
+- The sign-off run of the whole macro takes about 63 minutes, against 45 for the whole of CI (doc/ci.rst).
+- The plan's half-spans of 5% are short at ss, the ring's k at ss_hot is 0.47 against 0.7, and the fine
+  share and the DAC's DNL are over the plan's figures; these are the plan's own rows in `signoff/pending`.
 
 The rows of the band search, the model, the noise estimate and the logic flow are not built yet and stand
 in `signoff/pending`, which CI prints. The whole-circuit figures use the logic cells and load their band
@@ -97,9 +100,8 @@ band code driven directly.
 The project needs the sign-off tool `signoff` on the PATH, with ngspice, Yosys (with read_slang), Icarus
 Verilog, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, and the Python packages numpy and
 gdstk. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The whole macro is meant to
-end on `SIGNOFF OPEN`, with every open item listed in `signoff/pending`; the last clean-clone run ended on
-`SIGNOFF FAIL` on two rows that are listed now and on a sleep-deck error that is fixed (doc/ci.rst), and
-the core's own run ends on `SIGNOFF PASS`.
+end on `SIGNOFF OPEN`, with every open item listed in `signoff/pending`, and the core's own run on
+`SIGNOFF PASS`.
 
 The core's GDS is drawn from the block netlists into `build/layout/core.gds` (it is never committed):
 

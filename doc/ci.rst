@@ -15,9 +15,13 @@ The aim is 30 minutes and the limit 45 minutes on this 8-core machine. Neither i
 
 One ``signoff run signoff/veecal.toml`` of the present sources in a working tree (the figures of the
 README's results) took 62 min 49 s of wall time and 449 CPU minutes (26,822 s user and 135 s system, by
-``/usr/bin/time``), and ``signoff run signoff/core.toml`` after it about 2 minutes. CLEAN_CLONE
+``/usr/bin/time``), and ``signoff run signoff/core.toml`` after it about 2 minutes. The run of
+``.ci/run`` on a clean clone of commit f36c113 (the same circuits and benches), with an empty HOME, took
+1 h 9 min 36 s of wall time and 490 CPU minutes (29,275 s user and 149 s system), 7 cores busy on average. It ended on ``SIGNOFF OPEN``
+for the whole macro, with every failed row in ``signoff/pending``, and on ``SIGNOFF PASS`` for the core,
+and its tables of figures were the same as those of the working-tree run.
 
-Where the time goes, from that run:
+Where the time goes, from the working-tree run:
 
 - the whole bench's search and the divide runs start first (signoff follows the order of the rows in the
   locked limits, not that of the configuration); the 20 divide runs (110 ns each, whole circuit) took

@@ -46,7 +46,8 @@ The band search, the Python model, the logic flow and the datasheet come later.
 
 Every figure below was made by one `signoff run signoff/veecal.toml` of the committed sources on
 2026-12-25 (started 21:33 UTC, in the working tree; doc/ci.rst gives its time), except where a row names
-another run; the core row comes from `signoff run signoff/core.toml` run after it. The core (vtoi,
+another run; the core row comes from `signoff run signoff/core.toml` run after it. The clean-clone
+`.ci/run` of commit f36c113 gave the same tables. The core (vtoi,
 band_dac and ring) is its extracted layout in every run; the buffer, prescaler and logic are schematic,
 so each whole-circuit figure is "extracted core, schematic output path". signoff judges every row
 against the specification's limit, and the full table is in `build/signoff/veecal/spec/table.md` after a
@@ -79,14 +80,14 @@ the macro's run) ended on SIGNOFF PASS. In the long-sleep wake case f is still 4
 Known misses, each listed in `signoff/pending`:
 
 - whole_in_window: the search's core trials take their bias from an operating point with the filter
-  bypass open, while the whole circuit runs 40 ns past the bypass's opening, still on the bias that it
-  settled to with the bypass closed, 6 mV higher on pcoarse and 2% slower; the filter moves it back only
-  over microseconds (doc/design_notes.rst). At band 29 the whole circuit reads 2.396 GHz, 0.2% under
-  the window. It was met at 2.408 GHz with the previous buffer, whose lighter load on n3 left the ring
-  0.5% faster.
+  bypass open, while the whole circuit's window (195 to 240 ns) opens just before the bypass does, so it
+  runs on the bias that settled with the bypass closed, 6 mV higher on pcoarse and 2% slower; the filter
+  moves it back only over microseconds (doc/design_notes.rst). At band 29 the whole circuit reads
+  2.396 GHz, 0.2% under the window. It was met at 2.408 GHz at the same band with the previous buffer;
+  what makes the ring 0.5% slower with the present one was not traced.
 - wake_time: the held DAC gate line leaks towards its equilibrium in a long sleep and recharges from
   IBIAS alone after release. Two precharges were tried and taken out (doc/design_notes.rst).
-- The sign-off run of the whole macro takes about 63 minutes, against 45 for the whole of CI (doc/ci.rst).
+- CI takes 70 minutes on a clean clone, against a limit of 45 (doc/ci.rst).
 - The plan's half-spans of 5% are short at ss, the ring's k at ss_hot is 0.47 against 0.7, and the fine
   share and the DAC's DNL are over the plan's figures; these are the plan's own rows in `signoff/pending`.
 

@@ -17,9 +17,12 @@ One ``signoff run signoff/veecal.toml`` of the present sources in a working tree
 README's results) took 62 min 49 s of wall time and 449 CPU minutes (26,822 s user and 135 s system, by
 ``/usr/bin/time``), and ``signoff run signoff/core.toml`` after it about 2 minutes. The run of
 ``.ci/run`` on a clean clone of commit f36c113 (the same circuits and benches), with an empty HOME, took
-1 h 9 min 36 s of wall time and 490 CPU minutes (29,275 s user and 149 s system), 7 cores busy on average. It ended on ``SIGNOFF OPEN``
-for the whole macro, with every failed row in ``signoff/pending``, and on ``SIGNOFF PASS`` for the core,
-and its tables of figures were the same as those of the working-tree run.
+1 h 9 min 36 s of wall time and 490 CPU minutes (29,275 s user and 149 s system), 7 cores busy on
+average. It ended on ``SIGNOFF OPEN`` for the whole macro, with every failed row in
+``signoff/pending``, and on ``SIGNOFF PASS`` for the core, and its tables of figures were the same as those of the working-tree run. A second clean-clone run, of
+commit b42dbf9 (documents only on top of f36c113), took 1 h 13 min 6 s and 517 CPU minutes and ended
+the same way with the same tables. Both were started as ``env -i PATH=... HOME=$(mktemp -d)
+PDK_ROOT=/opt/pdk .ci/run`` in a ``git clone`` of the working repository.
 
 Where the time goes, from the working-tree run:
 

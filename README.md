@@ -47,7 +47,7 @@ The band search, the Python model, the logic flow and the datasheet come later.
 Every figure below was made by one `signoff run signoff/veecal.toml` of the committed sources on
 2026-12-25 (started 21:33 UTC, in the working tree; doc/ci.rst gives its time), except where a row names
 another run; the core row comes from `signoff run signoff/core.toml` run after it. The clean-clone
-`.ci/run` of commit f36c113 gave the same tables. The core (vtoi,
+`.ci/run` of commits f36c113 and b42dbf9 gave the same tables. The core (vtoi,
 band_dac and ring) is its extracted layout in every run; the buffer, prescaler and logic are schematic,
 so each whole-circuit figure is "extracted core, schematic output path". signoff judges every row
 against the specification's limit, and the full table is in `build/signoff/veecal/spec/table.md` after a
@@ -87,7 +87,7 @@ Known misses, each listed in `signoff/pending`:
   what makes the ring 0.5% slower with the present one was not traced.
 - wake_time: the held DAC gate line leaks towards its equilibrium in a long sleep and recharges from
   IBIAS alone after release. Two precharges were tried and taken out (doc/design_notes.rst).
-- CI takes 70 minutes on a clean clone, against a limit of 45 (doc/ci.rst).
+- CI takes 70 to 73 minutes on a clean clone, against a limit of 45 (doc/ci.rst).
 - The plan's half-spans of 5% are short at ss, the ring's k at ss_hot is 0.47 against 0.7, and the fine
   share and the DAC's DNL are over the plan's figures; these are the plan's own rows in `signoff/pending`.
 

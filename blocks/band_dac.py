@@ -6,7 +6,7 @@ import sys
 
 UNIT_W = 0.5                # DAC and reference unit, nfet_01v8
 UNIT_L = 4
-REF_UNITS = 28              # IBIAS / REF_UNITS is the unit current, sized on the extracted core
+REF_UNITS = 27              # IBIAS / REF_UNITS is the unit current, sized on the extracted core
 BASE_UNITS = 31             # always-on units under code 0, 3.03 times range to code 63
 MASTER_UNITS = 8            # PMOS master units, each a ring coarse unit
 COPY_UNITS = 4              # copy and NMOS diode units, half the master current
@@ -80,7 +80,7 @@ def netlist():
 
     lines += ["", "* BASE GROUP"]
     for index in range(BASE_UNITS):
-        note = f"{BASE_UNITS} units: on the extracted core the search lands on code 7 at ff_hot and 57 at ss_cold" if index == 0 else ""
+        note = f"{BASE_UNITS} units: on the extracted core the search lands on code 6 at ff_hot and 57 at ss_cold" if index == 0 else ""
         lines.append(unit(f"XMbase{index:02d}", "dac_out", "ref_gate", "dac_foot", note))
 
     for bit in range(6):

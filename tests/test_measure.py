@@ -82,6 +82,28 @@ def test_divide_ratio_swapped_inputs_differ():
     assert measure.divide_ratio(time, slow, fast, 0.9) < 1.0
 
 
+def test_divide_ratio_with_a_whole_period_delay_and_drift():
+    # The divider's delay is a little over the input period at the first divided edge and under it at
+    # the last, so a count from the divided edges themselves reads 111 input edges in seven periods.
+    step = 0.5e-12
+    time = np.arange(0.0, 100e-9, step)
+    frequency = 1.33e9 * (1 - 0.06 * time / 100e-9)
+    phase = np.cumsum(frequency) * step
+    fast = np.where((phase % 1.0) < 0.5, 1.8, 0.0)
+    delay = 0.7605e-9
+    delayed = np.interp(time - delay, time, phase, left=0.0)
+    slow = np.where(((delayed / 16) % 1.0) < 0.5, 1.8, 0.0)
+    assert measure.divide_ratio(time, fast, slow, 0.9) == pytest.approx(16.0, abs=1e-9)
+
+
+def test_divide_ratio_catches_a_swallowed_edge():
+    time, fast = square(2.4e9, 60e-9, step=2e-12)
+    phase = np.cumsum(np.full(time.size, 2.4e9)) * 2e-12
+    swallowed = np.where(phase > 20, phase - 1, phase)
+    slow = np.where(((swallowed / 16) % 1.0) < 0.5, 1.8, 0.0)
+    assert measure.divide_ratio(time, fast, slow, 0.9) > 16.016
+
+
 def test_divide_ratio_needs_divided_edges():
     time, fast = square(2.4e9, 5e-9)
     with pytest.raises(MeasureError):

@@ -76,12 +76,26 @@ def frequency(time, value, level, start=None, stop=None, minimum_cycles=3):
 
 
 def divide_ratio(time, fast, slow, level):
-    """Rising edges of fast per period of slow, over the whole periods of slow."""
+    """Rising edges of fast per period of slow, over the whole periods of slow.
+
+    Each slow edge is moved to the middle between fast edges, by the mean phase of all slow edges
+    against the fast edges around them, before the fast edges between them are counted. Counted from
+    the slow edges themselves, the count reads one edge short or over when the divider's delay is
+    close to a whole fast period and that period drifts, because a fast edge then moves across one end
+    of the span and not the other.
+    """
     slow_edges = rising_crossings(time, slow, level)
-    if slow_edges.size < 2:
-        raise MeasureError("fewer than two edges on the divided signal")
     fast_edges = rising_crossings(time, fast, level)
-    inside = np.count_nonzero((fast_edges >= slow_edges[0]) & (fast_edges < slow_edges[-1]))
+    index = np.searchsorted(fast_edges, slow_edges)
+    whole = (index > 0) & (index < fast_edges.size)
+    slow_edges, index = slow_edges[whole], index[whole]
+    if slow_edges.size < 2:
+        raise MeasureError("fewer than two edges on the divided signal between edges of the fast one")
+    before, after = fast_edges[index - 1], fast_edges[index]
+    phase = (slow_edges - before) / (after - before)
+    mean_phase = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi) % 1.0
+    bounds = slow_edges - (mean_phase - 0.5) * (after - before)
+    inside = np.count_nonzero((fast_edges >= bounds[0]) & (fast_edges < bounds[-1]))
     return inside / (slow_edges.size - 1)
 
 

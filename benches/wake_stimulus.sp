@@ -37,5 +37,7 @@ Rcal cal CAL 50
 
 * START
 * n3 is held low for the operating point only. Awake, the ring would otherwise rest at its balanced
-* point, where the solver never starts it.
-.ic v(xdut.n3)=0
+* point, where the solver never starts it. The buffer's coupled input is held low with it, where the
+* park switch holds it in sleep: the operating point taken asleep at ff_hot once put it at -1.29 V, a
+* false state of the res_xhigh_po feedback, and the first stage never switched after the release.
+.ic v(xdut.n3)=0 v(xdut.xbuffer.coupled)=0

@@ -13,6 +13,12 @@ Time
 
 The aim is 30 minutes and the limit 45 minutes on this 8-core machine. Neither is met.
 
+The latest ``signoff run signoff/veecal.toml`` in a working tree (2026-12-26, 27-unit reference, search
+trials with the bypass closed) took 1 h 27 min 25 s of wall time and 552 CPU minutes (32,956 s user and
+149 s system, by ``/usr/bin/time``), with three design benches (start-up at two corners and the DNL
+samples) running beside it for part of the time, so its wall time is not a CI figure. The clean-clone
+runs below are of the previous sources.
+
 One ``signoff run signoff/veecal.toml`` of the present sources in a working tree (the figures of the
 README's results) took 62 min 49 s of wall time and 449 CPU minutes (26,822 s user and 135 s system, by
 ``/usr/bin/time``), and ``signoff run signoff/core.toml`` after it about 2 minutes. The run of

@@ -180,11 +180,44 @@ current of one stage; k is the exponent in f ∝ I^k between the DAC currents of
 
   A third attempt needs a precharge whose accuracy does not rest on a follower's offset: an auto-zeroed
   or chopped follower, or a replica that is trimmed with the band.
+- **The filter freezes the bias after a long sleep.** In the long-sleep case f recovers only while the
+  bypass is closed. At tt it is 27% low 120 ns after release and 9.3% low at 150 ns, and from then to
+  the end of the run (280 ns) it stays at -9.5% within 0.2%, because the bypass opens 140 to 150 ns
+  after release and the filter (4 MOhm, 2 pF) then holds pcoarse and ncoarse where they were. The
+  plateau is -39.6%, -23.9%, -3.5% and -2.6% at ss_cold, ss_hot, ff_cold and ff_hot (the wake runs of
+  the 27-unit reference, ``signoff sim signoff/veecal.toml wake`` at each corner, read in 10 ns windows
+  by hand; the bypass time from a run of the ff_hot long case with the lines saved).
+  After a long sleep the ring would therefore run that far off for several of the filter's 8 us time
+  constants, more than the tuning range (3.5 to 13% each way over the corners) can pull in at tt and
+  at ss. Holding the bypass after a
+  wake until the gate line has recovered would remove the plateau but would not meet 100 ns, and it
+  lengthens every wake run by the same time, so it is left for the third attempt.
+- **The long-sleep case and the simulator's shunts.** The long case's operating point, taken asleep, is
+  set by the 100 GOhm shunts as much as by leakage. At tt the gate line, pcoarse and ncoarse sit at 0.089,
+  0.018 and 0.014 V with the shunts and at 0.163, 1.286 and 0.878 V without them (operating points of
+  the wake deck's long case on the extracted core with the 28-unit reference, by hand). The gate line,
+  which sets the recovery, starts low either way, and the design bench ``dac_wake_long``, which has no
+  shunts, reads 397 ns at tt (schematic core, bypass closed to 1.2 us). The shunts stay. With 1 or
+  10 TOhm the whole circuit's operating point at ff_cold fell back to a transient one in the divide and
+  free-run decks, and without shunts it did so in the pushing deck, while the ss_cold decks logged an
+  expression error in the buffer's res_xhigh_po during the first Newton steps (operating points of the
+  plain sign-off decks, divide, free-run, pushing and sleep, at the five corners, by hand).
+- **A reference loop for the third attempt, sized on paper.** A loop that closes through the reference
+  units themselves (their gate on the DAC line, their drain on the pin, a follower from the pin onto the
+  line) has no offset error, because the units' own current sets the line, and would settle with a time
+  constant of about 4 ns (150 uS on the pin's 0.6 pF). It puts the pin a follower's gate-source voltage
+  above the line, about 1.5 V at ss_cold, where the bench's 20 uA source, a kit PMOS with about 0.4 V of
+  saturation voltage, has no headroom at 1.71 V. It also overshoots the line while the pin comes down
+  from vdd after sleep, and the follower can pull the line down only through its bias. It was not built.
 - **Summed group currents misread the major carry.** The DAC footer's drop is shared by every group, so
   superposition fails and the sum of the group currents reads the 31 to 32 step 0.44 LSB low at nominal.
   The DNL design bench ``dac_dnl`` measures both sides of each carry instead. Under 20 fixed-seed samples
   the 3-sigma DNL is 0.46, 0.40 and 0.88 LSB at the 7, 15 and 31 carries at tt (0.41, 0.35 and 0.77 at
-  ss_hot), against the plan's 0.25 LSB. Meeting it needs about nine times the unit area.
+  ss_hot), against the plan's 0.25 LSB. With the
+  27-unit reference, whose missing instance shifts every later draw of the fixed seeds, the same bench
+  read three standard deviations of 0.34, 0.43 and 0.59 LSB at tt over 20 samples (``signoff sim
+  benches/design/dac.toml dac_dnl --corner tt --samples 20``), with means within 0.04 LSB of zero, so
+  about 5.6 times the unit area would meet the plan at the 31 carry.
 
 Settling
 --------
@@ -195,8 +228,10 @@ The search takes its first wait and the wait of each bit from these design-bench
   empty and IBIAS flowing, reset released at the end of the ramp and the bypass held closed, f is within
   0.1% of its settled value at code 32 after 165 ns at tt with the present circuit. With the follower
   precharge, since removed, the same bench read 168 ns at ss_hot, 111 ns at ss_cold and 102 ns at
-  ff_hot; ff_cold was not run. The first wait of the search is therefore about 6 REF cycles, and the
-  bench is to be run again at the other corners before the search is built.
+  ff_hot; ff_cold was not run. With the present circuit (27-unit reference, AC-coupled buffer) the
+  bench reads 226 ns at ss_cold and 227 ns at ss_hot (``signoff sim benches/design/startup.toml startup``
+  at each corner); at ff_cold the run did not finish within its 40 minutes, and tt and ff_hot were not
+  run again. The first wait of the search is therefore at least 8 REF cycles (250 ns).
 - **Code steps** (design bench ``dac_step``, bypass closed, 32-period windows, run while the follower
   precharge was still in the netlist, which does not act outside the wake window): time to 0.1% for
   steps up and down, in ns.
@@ -269,6 +304,11 @@ script. It is clean in Magic and KLayout DRC and matched by netgen (``signoff ru
   the extracted core needed code 63 at ss_hot and ran out at ss_cold. The reference is now 28 units
   (0.71 uA a unit), and the trim search on the extracted core lands on codes 28, 57, 47, 13 and 7 at
   tt, ss_cold, ss_hot, ff_cold and ff_hot (benches ``core`` and ``tuning``).
+- **Band range after the trials closed the bypass.** The search's trials read about 2% lower with the
+  bypass closed (see Benches), and with 28 reference units the search landed on codes 31, 60, 52, 14
+  and 7 (``signoff sim`` of ``tuning`` at each corner), so ss_cold left only three codes above it. With
+  27 units (0.74 uA a unit) it lands on codes 6 at ff_hot and 57 at ss_cold (``tuning`` at those
+  corners); the other corners are in the results of the README.
 
 Crossings
 ---------
@@ -398,7 +438,9 @@ Benches
 - **Start-up kick through the bypass.** With the bypass closed, the ring's start disturbs the masters and
   the reference (IBIAS moved from 0.80 to 0.82 V) and f is up to 6% high for about 100 ns at tt. With the
   filter in, the 4 MOhm resistors keep the kick out. Benches that load a band therefore measure after the
-  bypass has opened, and the search trials, which start with the filter in, match them.
+  bypass has opened. In the core trial's deck with the bypass closed, on the present extracted core, the
+  kick is 0.6% at 8 ns (tt, code 29, by hand), and the search trials now keep the bypass closed (see
+  below); the whole circuit's start was not run again.
 - **Dropped edge in the divider's first periods.** Started from an operating point, the TSPC stages'
   dynamic nodes sit at values that no clock edge left there, and one of the first divided periods at tt
   (code 0, 0 V tuning) held 15 input edges. The divide bench counts from 50 ns on. After a wake the logic
@@ -449,22 +491,26 @@ Benches
   the park switch leaves it after sleep, and the same trial reads 2.502 GHz by count and 2.500 GHz by
   its steady period (run by hand). The whole-circuit benches start their windows after 195 ns and wake
   from the parked state, so they were not affected.
-- **Whole circuit 2% slower than the core trials (open).** At tt and code 29 the search's core trial
-  reads 2.448 GHz while the whole circuit reads 2.396 GHz in the whole bench's window (195 to 240 ns), so
-  whole_in_window, met with the previous buffer at 2.408 GHz, now misses by 0.2%. A run of the whole deck
-  from 0 ns with the bias lines saved (by hand, tt, code 29) shows where it comes from: with the bypass
-  closed, pcoarse settles at 1.1816 V from 130 ns on, 6.2 mV above the 1.1754 V of the core trial's
-  operating point at the same IBIAS (0.7806 V), and f there is 2.398 GHz. The bypass opened at about
-  200 ns and pcoarse stayed at 1.1821 V to 240 ns, because the filter (4 MOhm, 2 pF) moves it only with
-  its 8 us time constant. The core trial itself, run by hand with the bypass held closed, settles to
-  the same pcoarse (1.1816 V) and 2.398 GHz within 40 ns, so the shift comes with the closed bypass and
-  not with the logic or the whole circuit's wiring. The likely cause is the ring's edges coupling back
-  onto the master node through the closed bypass, which the master diode rectifies; with the bypass
-  open the master sees no ripple and pcoarse should return to the operating point's value over about
-  20 us, which has not been simulated. Either way the frequency measured in the first microseconds after
-  a code change is not the settled one, which matters for the band search as much as for this bench.
-  The bench and the search are to take this up together; whole_in_window is listed in
-  ``signoff/pending``.
+- **Core trials read 2% fast with the filter bypass open.** At tt and code 29 the search's core trial
+  read 2.448 GHz while the whole circuit read 2.396 GHz in its window (195 to 240 ns), so
+  whole_in_window missed by 0.2%. Runs of the extracted core by hand (tt, code 29, 2 ps steps, 60 ns)
+  found two causes, both with the bypass open. First, the operating point put pcoarse 4.3 mV and
+  ncoarse 2.7 mV below their masters. The extracted filter has about 80 internal nodes, each with its
+  100 GOhm shunt (rshunt in the sign-off options), and their currents drop across the 4 MOhm. Without
+  the shunts the drop is 10 uV on the extracted core and at most 32 uV on the schematic at the five
+  corners, so real leakage plays no part. Second, the ring's start couples onto pcoarse through the
+  starving devices' gates and moves it by another 1.9 mV, which the 8 us filter keeps through the
+  window. Together they read f 2.0% high: 2.454 GHz with the bypass open against 2.406 GHz with it
+  closed (40 to 56 ns). With the bypass closed the master's ripple is 34 uV peak to peak, so the master
+  diode rectifies nothing, and pcoarse sits on the master. The first guess, ring edges rectified by the
+  master diode through the closed bypass, is therefore wrong. The trials now keep the bypass closed, as
+  the settling wait of a search window does before the bypass opens. With them the search landed on
+  code 31 at tt and the whole circuit read 2.437 GHz there (``signoff sim signoff/veecal.toml whole``,
+  tt, before the range was re-centred), 0.44% under the trial at the same code. Most of that is the
+  ring's start, which the trial's window (8 to 30 ns) still catches: with the bypass closed f is 0.6%
+  high at 8 ns, 0.1% at 28 ns and within 0.03% from 40 ns on (extracted core, tt, code 29, by hand), so
+  the window reads 0.31% above the settled value. A later window would cost two thirds more time in
+  every trial, so the trials keep it and the search's counts carry that bias.
 - **Design-bench steps too coarse at 3.4 GHz.** ``dac_wake_long`` with 5 ps steps at most 50 ps read the
   ring 5% off at ff_cold and ff_hot against 2 ps at most 10 ps, with period noise of 1 to 2%. The wake
   figures above use the finer steps.
@@ -476,6 +522,22 @@ Benches
   driver left CLK_OUT between 0.58 and 1.77 V and the count failed: the skewed stage fell fast and rose
   slowly on a square input. The present AC-coupled stage was not run in ``rf_chain``. The sign-off divide
   runs, driven by the ring itself at code 0 and 63, are the check of the chain as it is.
+- **Divider count at a delay of one input period.** In the sign-off run of the 27-unit reference the
+  divide run at ss_hot, code 0 and 0 V tuning read 47 CLK_OUT edges in three DIV_OUT periods (15.67).
+  Counted period by period, each held exactly 16. From CLK_OUT to DIV_OUT the chain takes about 0.76 ns,
+  one period of the 1.3 GHz ring, and the ring was still slowing by 6% over the window, so the first
+  DIV_OUT edge came 3 ps after a CLK_OUT edge and the last 20 ps before one, and the count over the
+  whole span lost the edge at its start. The count now moves every DIV_OUT edge to the middle between
+  CLK_OUT edges by their mean phase first, and reads exactly 16 in all 20 runs of that sign-off run
+  (post script re-run on its waveforms). A unit test with a drifting period and such a delay reads 111
+  edges in seven periods by the old count and 16 a period by the present one.
+- **False operating point of the buffer's feedback.** In the same run the long-sleep wake case at
+  ff_hot gave no CLK_OUT edge after the release. Its operating point, taken asleep, had put the buffer's
+  coupled input at -1.29 V with the park switch on, a false state of the res_xhigh_po feedback
+  ("Notes on signoff, ngspice and the kits", section SKY130, warns of such operating points), and the
+  first stage never crossed its threshold. The wake stimulus now
+  holds the coupled input at 0 V for the operating point, where the park switch holds it in sleep, as
+  the core trials' stimulus already did.
 - **Repeated breakpoint samples.** ngspice writes a breakpoint twice at the same time, which the crossing
   code first refused as time running backwards. Equal-time samples are merged, and time that decreases
   still fails.

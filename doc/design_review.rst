@@ -162,7 +162,8 @@ Review of the first cut
        line clamped in sleep: 57 to 79 ns on the schematic core (design bench ``dac_wake_long``), but the
        follower's offset put the gate line about 8 mV under IBIAS at ss_cold, and on the extracted core the
        trim search there ended on code 63 with FAULT, so it was taken out too (design notes). Two of three
-       attempts are recorded.
+       attempts are recorded. The bypass opens 140 to 150 ns after release while the line is still
+       recovering, and the filter then holds f 2.6% (ff_hot) to 39.6% (ss_cold) low (design notes).
      - ``wake`` bench runs both cases at every corner and prints the worse; wake_time stands in
        ``signoff/pending``.
    * - V3

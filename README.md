@@ -44,57 +44,57 @@ The band search, the Python model, the logic flow and the datasheet come later.
 
 ## Results
 
-Every figure below was made by one `signoff run signoff/veecal.toml` of the committed sources on
-2026-12-25 (started 21:33 UTC, in the working tree; doc/ci.rst gives its time), except where a row names
-another run; the core row comes from `signoff run signoff/core.toml` run after it. The clean-clone
-`.ci/run` of commits f36c113 and b42dbf9 gave the same tables. The core (vtoi,
-band_dac and ring) is its extracted layout in every run; the buffer, prescaler and logic are schematic,
-so each whole-circuit figure is "extracted core, schematic output path". signoff judges every row
-against the specification's limit, and the full table is in `build/signoff/veecal/spec/table.md` after a
-run.
+Every figure below was made by one `signoff run signoff/veecal.toml` of the sources on 2026-12-26
+(started 03:24 UTC, in the working tree), except the wake rows and the divide ratio, and the core row
+comes from `signoff run signoff/core.toml` run after it. That run missed two rows on bench faults, both
+mended after it (doc/design_notes.rst): the divide count lost an edge at ss_hot where the divider's delay
+is one ring period, and the long-sleep wake case at ff_hot started from a false operating point of the
+buffer's feedback. The divide ratio is that run's waveforms read again by the mended post script, and the
+wake rows come from `signoff sim signoff/veecal.toml wake` at each corner with the mended stimulus. The
+core (vtoi, band_dac and ring) is its extracted layout in every run; the buffer, prescaler and logic are
+schematic, so each whole-circuit figure is "extracted core, schematic output path". signoff judges every
+row against the specification's limit, and the full table is in `build/signoff/veecal/spec/table.md`
+after a run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| band found by the trim search at 0.9 V | codes 4 to 59 (plan) | 29 | 59 | 50 | 13 | 6 | within the plan's range |
-| tuning_low, f at 0.6 V in the band (GHz) | at most 2.40 | 2.252 | 2.346 | 2.349 | 2.130 | 2.153 | met |
-| tuning_high, f at 1.2 V in the band (GHz) | at least 2.48 | 2.633 | 2.544 | 2.532 | 2.740 | 2.717 | met |
-| half-spans below and above 0.9 V (%) | each at least 5 (plan) | 8.1 / 7.5 | 4.2 / 3.9 | 4.0 / 3.5 | 13.0 / 11.9 | 12.2 / 10.8 | short at ss (plan) |
-| whole_in_window, f at the band (GHz) | 2.40 to 2.48 | 2.396 (band 29) | | | | | missed, see below |
-| active_power at the band (mW) | at most 2.2 | 1.468 | | | | | met |
-| free_running, band 32, 0.9 V (GHz) | reported | 2.457 | 2.013 | 2.167 | 2.889 | 3.047 | reported |
+| band found by the trim search at 0.9 V | codes 4 to 59 (plan) | 29 | 57 | 49 | 13 | 6 | within the plan's range |
+| tuning_low, f at 0.6 V in the band (GHz) | at most 2.40 | 2.255 | 2.338 | 2.348 | 2.136 | 2.151 | met |
+| tuning_high, f at 1.2 V in the band (GHz) | at least 2.48 | 2.637 | 2.539 | 2.533 | 2.738 | 2.712 | met |
+| half-spans below and above 0.9 V (%) | each at least 5 (plan) | 8.0 / 7.6 | 4.3 / 3.9 | 4.1 / 3.5 | 12.8 / 11.8 | 12.1 / 10.8 | short at ss (plan) |
+| whole_in_window, f at the band (GHz) | 2.40 to 2.48 | 2.441 (band 29) | | | | | met |
+| active_power at the band (mW) | at most 2.2 | 1.494 | | | | | met |
+| free_running, band 32, 0.9 V (GHz) | reported | 2.504 | 2.053 | 2.203 | 2.946 | 3.098 | reported |
 | whole_divides, codes 0 and 63, tuning 0 and 1.8 V | at most 0.1% | 0 in 4 runs | 0 in 4 | 0 in 4 | 0 in 4 | 0 in 4 | met (exactly 16 in all 20) |
-| band_overlap, worst of 20 samples (%) | at least 50 | 92.92 | 91.51 | 91.93 | | | met |
-| wake_time, after 2 us of sleep (ns) | at most 100 | 97.2 | 112.9 | 78.5 | 88.3 | 83.7 | missed at ss_cold |
-| wake_time, after a long sleep | at most 100 | not settled in 300 ns | not settled | not settled | not settled | not settled | missed, see below |
+| band_overlap, worst of 20 samples (%) | at least 50 | 91.98 | 90.48 | 90.88 | | | met |
+| wake_time, after 2 us of sleep (ns) | at most 100 | 96.7 | 115.9 | 71.0 | 84.5 | 81.9 | missed at ss_cold |
+| wake_time, after a long sleep | at most 100 | not settled | not settled | not settled | not settled | not settled | missed, see below |
 | wake_code_held (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | powerdown_current (uA) | at most 2 | | | | | 0.058 | met |
-| supply_pushing at band 32 (GHz/V) | at most 1 (stretch) | 0.824 | 1.078 | 1.025 | 0.701 | 0.700 | stretch, missed at ss |
-| core_tuning_high, core alone (GHz), band | at least 2.48 | 2.635 (27) | | 2.528 (46) | 2.741 (12) | | met (core run) |
+| supply_pushing at band 32 (GHz/V) | at most 1 (stretch) | 0.781 | 1.041 | 0.988 | 0.652 | 0.653 | stretch, missed at ss_cold |
+| core_tuning_high, core alone (GHz), band | at least 2.48 | 2.625 (26) | | 2.532 (45) | 2.749 (12) | | met (core run) |
 | logic_reset, unknown outputs | 0 | 0 | | | | | met (Icarus, RTL) |
 
 The core is clean in Magic and KLayout DRC and matched by netgen, 59,734 um², and the planted layout fault
 (a DAC unit's gate left off its line) is caught by LVS; that run (`signoff run signoff/core.toml`, after
-the macro's run) ended on SIGNOFF PASS. In the long-sleep wake case f is still 40% (ss_cold), 24%
-(ss_hot), 9% (tt), 3.4% (ff_cold) and 2.5% (ff_hot) low 300 ns after release.
+the macro's run) ended on SIGNOFF PASS. In the long-sleep wake case the filter bypass opens 140 to 150 ns
+after release, and f then stays 9.5% (tt), 39.6% (ss_cold), 23.9% (ss_hot), 3.5% (ff_cold) and 2.6%
+(ff_hot) low to the end of the run, because the filter holds the bias lines where they were.
 
 Known misses, each listed in `signoff/pending`:
 
-- whole_in_window: the search's core trials take their bias from an operating point with the filter
-  bypass open, while the whole circuit's window (195 to 240 ns) opens just before the bypass does, so it
-  runs on the bias that settled with the bypass closed, 6 mV higher on pcoarse and 2% slower; the filter
-  moves it back only over microseconds (doc/design_notes.rst). At band 29 the whole circuit reads
-  2.396 GHz, 0.2% under the window. It was met at 2.408 GHz at the same band with the previous buffer;
-  what makes the ring 0.5% slower with the present one was not traced.
 - wake_time: the held DAC gate line leaks towards its equilibrium in a long sleep and recharges from
-  IBIAS alone after release. Two precharges were tried and taken out (doc/design_notes.rst).
-- CI takes 70 to 73 minutes on a clean clone, against a limit of 45 (doc/ci.rst).
+  IBIAS alone after release. Two precharges were tried and taken out (doc/design_notes.rst). After 2 us
+  of sleep the ring is within 0.5% in 115.9 ns at ss_cold.
+- CI takes more than an hour on a clean clone, against a limit of 45 minutes (doc/ci.rst).
 - The plan's half-spans of 5% are short at ss, the ring's k at ss_hot is 0.47 against 0.7, and the fine
   share and the DAC's DNL are over the plan's figures; these are the plan's own rows in `signoff/pending`.
 
 The rows of the band search, the model, the noise estimate and the logic flow are not built yet and stand
 in `signoff/pending`, which CI prints. The whole-circuit figures use the logic cells and load their band
 with BAND_LOAD; the search trials, tuning, overlap and pushing runs use the core and output path with the
-band code driven directly.
+band code driven directly, and the search trials keep the filter bypass closed, as the search's settling
+wait does.
 
 ## Use
 

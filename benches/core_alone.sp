@@ -24,10 +24,7 @@ Vsleep sleep 0 0
 Vwake sleep_b 0 {vdd}
 Vbypass bypass 0 {vdd}
 Vbypass_b bypass_b 0 0
-* The filter bypass stays closed, as in a search window's settling wait: the filtered lines then sit on
-* their masters. With it open, the filter's many extracted nodes, each with its 100 GOhm shunt, drop
-* about 4 mV across the 4 MOhm (a simulator artefact) and the ring's start moves pcoarse by another 2 mV
-* that the 8 us filter keeps; together they read f 2% high at tt against the whole circuit.
+* The filter bypass stays closed, for the reason given in core_stimulus.sp.
 
 * The core alone finds its bias in the operating point; the ring starts from its parked node.
 .ic v(out)=0

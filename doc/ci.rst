@@ -13,24 +13,21 @@ Time
 
 The aim is 30 minutes and the limit 45 minutes on this 8-core machine. Neither is met.
 
-The latest ``signoff run signoff/veecal.toml`` in a working tree (2026-12-26, 27-unit reference, search
-trials with the bypass closed) took 1 h 27 min 25 s of wall time and 552 CPU minutes (32,956 s user and
-149 s system, by ``/usr/bin/time``), with three design benches (start-up at two corners and the DNL
-samples) running beside it for part of the time, so its wall time is not a CI figure. The clean-clone
-runs below are of the previous sources.
+The run of ``.ci/run`` on a clean clone of commit 30665a2 (27-unit reference, search trials with the
+bypass closed), started as ``clean=$(mktemp -d) && git clone -q . $clean/veecal && cd $clean/veecal &&
+HOME=$(mktemp -d) bash .ci/run``, took 1 h 11 min 37 s of wall time and 506 CPU minutes (30,238 s user
+and 145 s system, by ``/usr/bin/time``), 7.1 cores busy on average. It ended on ``SIGNOFF OPEN`` for the
+whole macro, with every failed row in ``signoff/pending``, and on ``SIGNOFF PASS`` for the core, with the
+figures of the README's results. The working-tree ``signoff run signoff/veecal.toml`` of the same
+circuits before it took 1 h 27 min 25 s and 552 CPU minutes, with design benches (start-up at three
+corners and the DNL samples) running beside it for part of the time, so its wall time is not a CI
+figure.
 
-One ``signoff run signoff/veecal.toml`` of the present sources in a working tree (the figures of the
-README's results) took 62 min 49 s of wall time and 449 CPU minutes (26,822 s user and 135 s system, by
-``/usr/bin/time``), and ``signoff run signoff/core.toml`` after it about 2 minutes. The run of
-``.ci/run`` on a clean clone of commit f36c113 (the same circuits and benches), with an empty HOME, took
-1 h 9 min 36 s of wall time and 490 CPU minutes (29,275 s user and 149 s system), 7 cores busy on
-average. It ended on ``SIGNOFF OPEN`` for the whole macro, with every failed row in
-``signoff/pending``, and on ``SIGNOFF PASS`` for the core, and its tables of figures were the same as those of the working-tree run. A second clean-clone run, of
-commit b42dbf9 (documents only on top of f36c113), took 1 h 13 min 6 s and 517 CPU minutes and ended
-the same way with the same tables. Both were started as ``env -i PATH=... HOME=$(mktemp -d)
-PDK_ROOT=/opt/pdk .ci/run`` in a ``git clone`` of the working repository.
+Earlier clean-clone runs, of the 28-unit reference with the trials' bypass open, took 1 h 9 min 36 s
+and 490 CPU minutes (commit f36c113) and 1 h 13 min 6 s and 517 CPU minutes (commit b42dbf9); a
+working-tree run of those sources took 62 min 49 s and 449 CPU minutes.
 
-Where the time goes, from the working-tree run:
+Where the time goes, from the working-tree run of commit f36c113's sources:
 
 - the whole bench's search and the divide runs start first (signoff follows the order of the rows in the
   locked limits, not that of the configuration); the 20 divide runs (110 ns each, whole circuit) took

@@ -185,7 +185,8 @@ current of one stage; k is the exponent in f ∝ I^k between the DAC currents of
   the end of the run (280 ns) it stays at -9.5% within 0.2%, because the bypass opens 140 to 150 ns
   after release and the filter (4 MOhm, 2 pF) then holds pcoarse and ncoarse where they were. The
   plateau is -39.6%, -23.9%, -3.5% and -2.6% at ss_cold, ss_hot, ff_cold and ff_hot (the wake runs of
-  the 27-unit reference, ``signoff sim signoff/veecal.toml wake`` at each corner, read in 10 ns windows
+  the 27-unit reference on the extracted core, ``signoff sim signoff/veecal.toml wake`` at each corner,
+  read in 10 ns windows
   by hand; the bypass time from a run of the ff_hot long case with the lines saved).
   After a long sleep the ring would therefore run that far off for several of the filter's 8 us time
   constants, more than the tuning range (3.5 to 13% each way over the corners) can pull in at tt and
@@ -215,7 +216,7 @@ current of one stage; k is the exponent in f ∝ I^k between the DAC currents of
   the 3-sigma DNL is 0.46, 0.40 and 0.88 LSB at the 7, 15 and 31 carries at tt (0.41, 0.35 and 0.77 at
   ss_hot), against the plan's 0.25 LSB. With the
   27-unit reference, whose missing instance shifts every later draw of the fixed seeds, the same bench
-  read three standard deviations of 0.34, 0.43 and 0.59 LSB at tt over 20 samples (``signoff sim
+  read three standard deviations of 0.34, 0.43 and 0.59 LSB at tt over 20 samples on the schematic (``signoff sim
   benches/design/dac.toml dac_dnl --corner tt --samples 20``), with means within 0.04 LSB of zero, so
   about 5.6 times the unit area would meet the plan at the 31 carry.
 

@@ -34,9 +34,9 @@ Cring_n ncoarse 0 30f
 
 .control
 set num_threads=1
-save v(ibias) v(pcoarse) v(ncoarse) i(vdac) @m.xibias.xmo.msky130_fd_pr__pfet_01v8[id] @m.xdac.xmmaster0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xmmaster1.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(ibias) v(pcoarse) v(ncoarse) i(vdac) @m.xibias.xmo.msky130_fd_pr__pfet_01v8[id] @m.xdac.xmmaster0.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 100p 600n 0 1n
-let i_master = @m.xdac.xmmaster0.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdac.xmmaster1.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_master = @m.xdac.xmmaster0.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran ibias_v find v(ibias) at=190n
 meas tran ibias_i avg @m.xibias.xmo.msky130_fd_pr__pfet_01v8[id] from=150n to=190n
 meas tran master_0 avg i_master from=150n to=190n
@@ -51,11 +51,11 @@ meas tran ncoarse_32 find v(ncoarse) at=390n
 meas tran ncoarse_63 find v(ncoarse) at=590n
 let ibias_pin_v = ibias_v
 let ibias_ua = abs(ibias_i)*1e6
-let master_code0_ua = abs(master_0)*1e6
-let master_code32_ua = abs(master_32)*1e6
-let master_code63_ua = abs(master_63)*1e6
+let master_unit_code0_ua = abs(master_0)*1e6
+let master_unit_code32_ua = abs(master_32)*1e6
+let master_unit_code63_ua = abs(master_63)*1e6
 let dac_supply_code32_ua = -supply_32*1e6 + ibias_ua
-print ibias_pin_v ibias_ua master_code0_ua master_code32_ua master_code63_ua dac_supply_code32_ua
+print ibias_pin_v ibias_ua master_unit_code0_ua master_unit_code32_ua master_unit_code63_ua dac_supply_code32_ua
 print pcoarse_0 pcoarse_32 pcoarse_63 ncoarse_0 ncoarse_32 ncoarse_63
 .endc
 .end

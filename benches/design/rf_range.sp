@@ -1,14 +1,12 @@
-buffer and prescaler division range over input frequency
+buffer and prescaler division margin with the ring's own swing
 
 .include blocks/buffer.sp
 .include blocks/prescaler.sp
 
 .param fmhz=2440
 .param fin={fmhz*1e6}
-.param period={1/fin}
-.param edge={period/4}
-.param ring_low=0.15
-.param ring_high=1.35
+.param ring_high=1.4905
+.param ring_low=0.1077
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -18,16 +16,12 @@ Vpd pd 0 0
 Xbsleep pd 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2
 Xisleep sleep 0 0 vdd vdd sleep_b sky130_fd_sc_hd__inv_2
 
-* RING-LIKE DRIVER
-* The driver runs between the ring's own levels, a little inside the swing that n3 reaches at code 63
-* and 1.8 V at every corner, with edges a quarter period long.
-Vring_low ring_low 0 {ring_low}
-Vring_high ring_high 0 {ring_high}
-Vpulse pulse 0 PULSE(0 {vdd} 0.2n {edge} {edge} {period/2-edge} {period})
-Rpulse pulse gate 100
-XMdn in gate ring_low 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMdp in gate ring_high vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-Cring in 0 4f
+* RING SOURCE
+* A sine between n3's own levels, through about the on-resistance of a ring stage's inverter. At code 63
+* and 1.8 V the ring's rising edges are a sine's and its falling edges up to 40% faster.
+Vring source 0 SIN({(ring_high+ring_low)/2} {(ring_high-ring_low)/2} {fin})
+Rring source in 1.5k
+Cw_n3 in 0 1f
 
 * DEVICES UNDER TEST
 Xbuffer vdd 0 in sleep sleep_b clk_out div_in buffer
@@ -41,69 +35,104 @@ Cdiv_out div_out 0 10f
 
 .control
 set num_threads=1
-save in gate clk_out div_out
-let f_min_ghz = 0
-let f_max_ghz = 0
-let failed_below = 0
-let failed_above = 0
 
-* Frequencies in MHz, ascending. A point counts only when the division is exact
-* and every lower point above the first success divided as well.
-foreach mhz 200 400 600 800 1000 1500 2000 2440 3000 3350 3410 3450 3500 3560 4000 4140 4250 4500 4750 5010 5030 5310 5370 5500 6000 6500 7000 7500 8000
-  alterparam fmhz = $mhz
+* RING AT CODE 63 AND 1.8 V
+* n3's levels and frequency at each corner, from rf_ring on the extracted core. The table is keyed on
+* supply and temperature, so a crossing takes the values of the locked corner with the same pair.
+let supply = @vdd[dc]
+let ring_ghz = 3.336
+alterparam ring_high = 1.4905
+alterparam ring_low = 0.1077
+if supply < 1.75
+  let ring_ghz = 2.715
+  alterparam ring_high = 1.5113
+  alterparam ring_low = 0.0671
+  if $temp > 50
+    let ring_ghz = 2.737
+    alterparam ring_high = 1.4795
+    alterparam ring_low = 0.1013
+  end
+end
+if supply > 1.85
+  let ring_ghz = 4.112
+  alterparam ring_high = 1.5008
+  alterparam ring_low = 0.1274
+  if $temp > 50
+    let ring_ghz = 4.029
+    alterparam ring_high = 1.4744
+    alterparam ring_low = 0.1681
+  end
+end
+echo "ring_ghz = $&ring_ghz"
+
+* FREQUENCY STEPS
+* Shares of the ring's fastest frequency in percent, ascending, with the 120% margin point among them.
+* A point counts only when the division is exact and every point below it divided as well.
+let f_max_ghz = 0
+let failed = 0
+let margin_ratio = 0
+foreach percent 50 80 100 110 115 120 125 130 135 140 150 160 180 200
+  let f = $percent / 100 * ring_ghz * 1e9
+  let mhz = f / 1e6
+  alterparam fmhz = $&mhz
   reset
-  let f = $mhz * 1e6
   let tstep = 1 / f / 40
-  * The coupled input settles for 40 ns before the count, since the operating point leaves it a volt
-  * away from where it runs.
+  * The coupled input settles for 40 ns before the count, since the ring's mean sits away from the
+  * switching point where the operating point leaves it.
   let lead = 40e-9
-  let tstop = lead + 125 / f
+  let tstop = lead + 200 / f
   tran $&tstep $&tstop 0 $&tstep
-  let in_a = 0
-  let in_b = 0
   let div_a = 0
   let div_b = 0
-  let clk_high = 0
-  let clk_low = 0
   let in_high = 0
   let in_low = 0
-  meas tran in_a when v(gate)=0.9 fall=10 td=$&lead
-  meas tran in_b when v(gate)=0.9 fall=40 td=$&lead
-  meas tran div_a when v(div_out)=0.9 rise=3 td=$&lead
-  meas tran div_b when v(div_out)=0.9 rise=7 td=$&lead
+  let clk_high = 0
+  let clk_low = 0
+  meas tran div_a when v(div_out)=0.9 rise=2 td=$&lead
+  meas tran div_b when v(div_out)=0.9 rise=10 td=$&lead
   let window_start = lead + 60 / f
-  meas tran clk_high max v(clk_out) from=$&window_start to=$&tstop
-  meas tran clk_low min v(clk_out) from=$&window_start to=$&tstop
   meas tran in_high max v(in) from=$&window_start to=$&tstop
   meas tran in_low min v(in) from=$&window_start to=$&tstop
+  meas tran clk_high max v(clk_out) from=$&window_start to=$&tstop
+  meas tran clk_low min v(clk_out) from=$&window_start to=$&tstop
   let ratio = 0
-  if (div_b > div_a) & (in_b > in_a)
-    let ratio = (div_b - div_a) / 4 / ((in_b - in_a) / 30)
+  if div_b > div_a
+    let ratio = (div_b - div_a) / 8 * f
   end
-  let clk_swing = clk_high - clk_low
-  echo "ratio_at_$mhz = $&ratio"
   let in_swing = in_high - in_low
-  echo "in_swing_at_$mhz = $&in_swing"
-  echo "clk_swing_at_$mhz = $&clk_swing"
+  let clk_swing = clk_high - clk_low
+  let step_ghz = f / 1e9
+  echo "ratio_at_$percent = $&ratio"
+  echo "ghz_at_$percent = $&step_ghz"
+  echo "in_swing_at_$percent = $&in_swing"
+  echo "clk_swing_at_$percent = $&clk_swing"
+  if $percent = 120
+    let margin_ratio = ratio
+    echo "in_high_at_margin = $&in_high"
+    echo "in_low_at_margin = $&in_low"
+  end
   if abs(ratio - 16) < 0.016
-    if f_min_ghz = 0
-      let f_min_ghz = f / 1e9
-    end
-    if failed_above = 0
+    if failed = 0
       let f_max_ghz = f / 1e9
     end
   else
-    if f_min_ghz = 0
-      let failed_below = 1
-    else
-      let failed_above = 1
-    end
+    let failed = 1
   end
   destroy all
 end
 
-echo "f_min_ghz = $&f_min_ghz"
+* RESULT
+let margin_ghz = 1.2 * ring_ghz
+let divides_at_margin = 0
+if abs(margin_ratio - 16) < 0.016
+  let divides_at_margin = 1
+end
+let reach = f_max_ghz / ring_ghz
+echo "margin_ghz = $&margin_ghz"
+echo "margin_ratio = $&margin_ratio"
+echo "divides_at_margin = $&divides_at_margin"
 echo "f_max_ghz = $&f_max_ghz"
+echo "reach = $&reach"
 .endc
 
 .end

@@ -11,7 +11,7 @@ include mk/logic.mk
 # MAIN JOB
 # Band search on the transistors at typical, then the whole circuit at the chosen band.
 whole: logic-build
-	signoff sim $(CONFIG) power --corner tt
+	signoff sim $(CONFIG) whole --corner tt
 
 # One bench at one corner while designing, e.g. make sim BENCH=wake CORNER=ff_hot
 sim: logic-build

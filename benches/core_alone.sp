@@ -29,8 +29,9 @@ Vbypass_b bypass_b 0 0
 * The core alone finds its bias in the operating point; the ring starts from its parked node.
 .ic v(out)=0
 
+* The 40th edge comes within 25 ns down to 1.6 GHz, below every trial at the core's corners.
 .save v(out) v(VDD)
-.tran 10p 30n 0 200p
+.tran 10p 25n 0 200p
 
 .control
 set num_threads=1

@@ -9,9 +9,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-let supply_mw = -v(vdd) * i(vdd) * 1000
-meas tran active_mw avg supply_mw from=195n to=240n
-echo "active_mw = $&active_mw"
-wrdata wave.txt v(clk_out) v(div_out)
+wrdata wave.txt v(clk_out) v(div_out) v(vdd) i(vdd)
 .endc
 .end

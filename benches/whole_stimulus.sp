@@ -38,5 +38,5 @@ Rcal cal CAL 50
 * START
 * The operating point lands on the reset state and the awake bias with no seeds, because every node has
 * 100 GOhm to ground (rshunt in the sign-off options). n3 is held low for the operating point only, so the
-* ring starts.
-.ic v(xdut.n3)=0
+* ring starts, and the buffer's coupled input with it, where its park switch leaves it after sleep.
+.ic v(xdut.n3)=0 v(xdut.xbuffer.coupled)=0

@@ -108,6 +108,8 @@ def test_divide_ratio_needs_divided_edges():
     time, fast = square(2.4e9, 5e-9)
     with pytest.raises(MeasureError):
         measure.divide_ratio(time, fast, np.zeros_like(fast), 0.9)
+    with pytest.raises(MeasureError):
+        measure.divide_counts(time, np.zeros_like(fast), fast, 0.9)
 
 
 # SETTLE TIME
@@ -286,3 +288,86 @@ def test_settle_window_must_be_positive():
     time, value, final = jittered_clock(0.0)
     with pytest.raises(MeasureError):
         measure.settle_time(time, value, 0.9, 0.0, final, 0.005, window=0)
+
+
+# WINDOWS AND AVERAGES
+
+def test_cycle_span_counts_whole_cycles():
+    time, value = square(2.0e9, 20e-9, delay=0.1e-9)
+    first, last, cycles = measure.cycle_span(time, value, 0.9, start=5e-9, stop=15e-9)
+    assert cycles == 19
+    assert cycles / (last - first) == pytest.approx(2.0e9, rel=1e-3)
+    assert first == pytest.approx(5.1e-9, abs=2e-12) and last == pytest.approx(14.6e-9, abs=2e-12)
+
+
+def test_time_average_of_known_pulse():
+    time = np.linspace(0.0, 10e-9, 10001)
+    current = np.where((time % 1e-9) < 0.25e-9, 4e-3, 0.0)
+    assert measure.time_average(time, current, 2e-9, 8e-9) == pytest.approx(1e-3, rel=2e-3)
+    assert measure.time_average(time, 2 * current, 2e-9, 8e-9) == pytest.approx(2e-3, rel=2e-3)
+
+
+def test_time_average_interpolates_its_ends():
+    time = np.array([0.0, 1.0, 2.0])
+    ramp = np.array([0.0, 1.0, 2.0])
+    assert measure.time_average(time, ramp, 0.5, 1.5) == pytest.approx(1.0)
+    assert measure.time_average(time, ramp, 0.25, 0.75) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 1.0), (1.0, 3.0), (1.5, 1.5), (1.5, 0.5)])
+def test_time_average_window_outside_fails(start, stop):
+    with pytest.raises(MeasureError):
+        measure.time_average([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], start, stop)
+
+
+# COUNTS PER PERIOD
+
+def divided_clock(frequency, stop, edit=None, step=2e-12, delay=0.3e-9):
+    """A clock and its copy divided by 16 after delay; edit(phase) moves the divider's count."""
+    time = np.arange(0.0, stop, step)
+    phase = np.cumsum(np.full(time.size, frequency)) * step
+    fast = np.where((phase % 1.0) < 0.5, 1.8, 0.0)
+    counted = np.interp(time - delay, time, phase, left=0.0)
+    if edit is not None:
+        counted = edit(counted)
+    slow = np.where(((counted / 16) % 1.0) < 0.5, 1.8, 0.0)
+    return time, fast, slow
+
+
+def test_divide_counts_sixteen_in_every_period():
+    time, fast, slow = divided_clock(2.4e9, 60e-9)
+    counts = measure.divide_counts(time, fast, slow, 0.9)
+    assert counts.size >= 7
+    assert np.all(counts == 16)
+
+
+@pytest.mark.parametrize("shift, expected", [(1.0, 15), (-1.0, 17)])
+def test_divide_counts_mark_the_wrong_period(shift, expected):
+    # The divider swallows (or adds) one input edge between its third and fourth output edges.
+    time, fast, slow = divided_clock(2.4e9, 60e-9, edit=lambda counted: np.where(counted > 56, counted + shift, counted))
+    counts = measure.divide_counts(time, fast, slow, 0.9)
+    assert np.count_nonzero(counts != 16) == 1
+    assert counts[counts != 16][0] == expected
+    assert measure.divide_ratio(time, fast, slow, 0.9) == pytest.approx(np.mean(counts))
+
+
+def test_divide_counts_follow_a_ring_that_slows_under_a_fixed_delay():
+    # As at code 0 after BAND_LOAD: the period grows from 450 to 750 ps under a 575 ps divider delay, so
+    # the delay slides across a whole input edge, and a count between the divided edges reads 15 once.
+    step = 1e-12
+    time = np.arange(0.0, 90e-9, step)
+    phase = np.cumsum(1 / (750e-12 - 300e-12 * np.exp(-time / 20e-9))) * step
+    fast = np.where((phase % 1.0) < 0.5, 1.8, 0.0)
+    delayed = np.interp(time - 575e-12, time, phase, left=0.0)
+    slow = np.where(((delayed / 16) % 1.0) < 0.5, 1.8, 0.0)
+    fast_edges = measure.rising_crossings(time, fast, 0.9)
+    slow_edges = measure.rising_crossings(time, slow, 0.9)
+    assert 15 in np.diff(np.searchsorted(fast_edges, slow_edges))
+    assert np.all(measure.divide_counts(time, fast, slow, 0.9) == 16)
+
+
+def test_divide_counts_refuse_a_fractional_ratio():
+    time, fast, _ = divided_clock(2.4e9, 60e-9)
+    slow = np.where((time * 2.4e9 / 16.5) % 1.0 < 0.5, 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        measure.divide_counts(time, fast, slow, 0.9)

@@ -4,20 +4,21 @@ sign-off rows read."""
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from veecal import measure, post, search
+from veecal import measure, search
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BENCHES = ROOT / "benches"
 RUN_SECONDS = 3000
-WAKE_SECONDS = 5000     # within the bench's 90 minutes
+OVERLAP_ENDS = ("low", "high")     # 0.6 and 1.2 V, as the deck names its waveforms
+OVERLAP_CYCLES = 8
+OVERLAP_REDRAW = 1e-5   # the same operating point reads the same to about 1e-10
+WHOLE_CYCLES = 50
 
 
 class SimulationError(RuntimeError):
@@ -133,21 +134,14 @@ def trim_search(run=None):
 def bench_whole(arguments):
     result, _ = trim_search()
     _, folder = whole_run(result.code, 0.9)
-    wave = read_clock(folder)
+    wave = read_clock(folder, ("v(clk_out)", "v(vdd)", "i(vdd)"))
+    time = wave["time"]
+    first, last, cycles = measure.cycle_span(time, wave["v(clk_out)"], supply() / 2, minimum_cycles=WHOLE_CYCLES)
+    power = -wave["v(vdd)"] * wave["i(vdd)"]
     print(f"band = {result.code}")
     print(f"fault = {int(result.fault)}")
-    print(f"f_out_ghz = {measure.frequency(wave['time'], wave['v(clk_out)'], supply() / 2) / 1e9:.5f}")
-
-
-def bench_power(arguments):
-    result, _ = trim_search()
-    figures, folder = whole_run(result.code, 0.9)
-    if "active_mw" not in figures:
-        raise SimulationError("the whole-circuit run printed no active_mw")
-    wave = read_clock(folder)
-    print(f"band = {result.code}")
-    print(f"f_out_ghz = {measure.frequency(wave['time'], wave['v(clk_out)'], supply() / 2) / 1e9:.5f}")
-    print(f"active_mw = {figures['active_mw']:.4f}")
+    print(f"f_out_ghz = {cycles / (last - first) / 1e9:.5f}")
+    print(f"active_mw = {measure.time_average(time, power, first, last) * 1e3:.4f}")
 
 
 def bench_tuning(arguments):
@@ -174,81 +168,37 @@ def bench_core(arguments):
     print(f"f_high_ghz = {f_high / 1e9:.5f}")
 
 
-CODE_CONTROL = """
-set num_threads=1
-let code_value = 0
-while code_value < 64
-alterparam code = $&code_value
-reset
-op
-let supply_current = -i(vdd)
-echo "supply_current_$&code_value = $&supply_current"
-let code_value = code_value + 1
-end
-"""
-
-
 def bench_overlap(arguments):
-    # Every run of a sample uses the same core netlist first in its deck, so the seeded draw is the same.
-    figures, _ = simulate(BENCHES / "groups.sp", "codes", {"code": 0, "vtune": 0.9}, control=CODE_CONTROL)
+    figures, folder = simulate(BENCHES / "groups.sp", "sample", {"code": 0, "vtune": 0.9})
     try:
         currents = [figures[f"supply_current_{code}"] for code in range(64)]
+        picked = figures["worst_code"]
+        reparsed = figures["reparsed_current"]
     except KeyError as missing:
-        raise SimulationError(f"the operating points printed no {missing}") from None
+        raise SimulationError(f"the sample run printed no {missing}") from None
     # vtoi draws the same at every code, and the copy branch and the ring follow the DAC, so the steps
     # of the supply current are proportional to the DAC's, which is all that the worst transition needs.
     worst = measure.worst_transition(currents)
+    if picked != worst:
+        raise SimulationError(f"the deck ran the band edges of code {picked:g}, the currents give {worst}")
+    if abs(reparsed / currents[worst] - 1) > OVERLAP_REDRAW:
+        raise SimulationError(f"code {worst} drew {reparsed * 1e6:.4f} uA once parsed again, "
+                              f"{currents[worst] * 1e6:.4f} uA in the sweep: the mismatch draw moved")
     report(f"largest step {(currents[worst + 1] - currents[worst]) * 1e6:.4f} uA at code {worst}")
-    bands = [(core_frequency(code, 0.6), core_frequency(code, 1.2)) for code in (worst, worst + 1)]
+    level = supply() / 2
+    bands = []
+    for band in ("lower", "upper"):
+        edges = []
+        for end in OVERLAP_ENDS:
+            wave = measure.read_wrdata(folder / f"wave_{band}_{end}.txt", ["v(out)"])
+            edges.append(measure.frequency(wave["time"], wave["v(out)"], level, minimum_cycles=OVERLAP_CYCLES))
+        report(f"code {worst + (band == 'upper')}: " + ", ".join(f"{f / 1e9:.5f}" for f in edges) + " GHz")
+        bands.append(tuple(edges))
     print(f"worst_code = {worst}")
     print(f"worst_pct = {measure.overlap_pct(*bands):.3f}")
 
 
-# WAKE
-# The two cases of benches/wake.sp, each in its own ngspice run, side by side, because together they are
-# the longest bench of the sign-off run.
-WAKE_CONTROL = {
-    "short": """
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 10p 2420n 0 1n
-wrdata wave_short.txt v(clk_out) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-""",
-    "long": """
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-alterparam first_wake = 0
-alterparam t_sleep = 50n
-alterparam t_ref = 60n
-alterparam t_wake = 100n
-reset
-tran 10p 400n 0 200p
-wrdata wave_long.txt v(clk_out) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-""",
-}
-
-
-def bench_wake(arguments):
-    def run(case):
-        _, folder = simulate(BENCHES / "wake.sp", f"wake_{case}", {"code": post.WAKE_CODE, "vtune": 0.9},
-                             control=WAKE_CONTROL[case], seconds=WAKE_SECONDS)
-        return folder
-
-    with ThreadPoolExecutor(max_workers=len(WAKE_CONTROL)) as pool:
-        folders = list(pool.map(run, WAKE_CONTROL))
-    here = Path(environment("SIGNOFF_DIR"))
-    for case, folder in zip(WAKE_CONTROL, folders):
-        name = post.WAKE_CASES[case][0]
-        shutil.copyfile(folder / name, here / name)
-    post.wake(here, supply())
-
-
-COMMANDS = {
-    "whole": bench_whole, "power": bench_power, "tuning": bench_tuning, "overlap": bench_overlap,
-    "core": bench_core, "wake": bench_wake,
-}
+COMMANDS = {"whole": bench_whole, "tuning": bench_tuning, "overlap": bench_overlap, "core": bench_core}
 
 
 def main(argv=None):

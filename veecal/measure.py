@@ -62,8 +62,8 @@ def rising_crossings(time, value, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def frequency(time, value, level, start=None, stop=None, minimum_cycles=3):
-    """Mean frequency over the whole rising crossings between start and stop."""
+def cycle_span(time, value, level, start=None, stop=None, minimum_cycles=3):
+    """First and last rising crossing between start and stop, and the whole cycles between them."""
     crossings = rising_crossings(time, value, level)
     if start is not None:
         crossings = crossings[crossings >= start]
@@ -72,31 +72,54 @@ def frequency(time, value, level, start=None, stop=None, minimum_cycles=3):
     cycles = crossings.size - 1
     if cycles < minimum_cycles:
         raise MeasureError(f"{cycles} whole cycles in the window, {minimum_cycles} needed")
-    return cycles / (crossings[-1] - crossings[0])
+    return crossings[0], crossings[-1], cycles
+
+
+def frequency(time, value, level, start=None, stop=None, minimum_cycles=3):
+    """Mean frequency over the whole rising crossings between start and stop."""
+    first, last, cycles = cycle_span(time, value, level, start, stop, minimum_cycles)
+    return cycles / (last - first)
+
+
+def time_average(time, value, start, stop):
+    """Mean of a waveform from start to stop, by the trapezoid rule, with both ends interpolated."""
+    time, value = _check_waveform(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside {time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate([[start], time[inside], [stop]])
+    level = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(span)) / (stop - start))
+
+
+def divide_counts(time, fast, slow, level, tolerance=0.3):
+    """Periods of fast in each whole period of slow.
+
+    Each slow edge is placed on the cycle number of fast, interpolated between the fast edges around it,
+    so the divider's delay drops out. Counted between the slow edges themselves, a delay close to a whole
+    fast period reads one edge short or over wherever the ring changes speed and the delay drifts across
+    a fast edge. Here that drift moves a period's count by a fraction only, and a lost or extra edge by a
+    whole cycle. A count further than tolerance from a whole number is refused.
+    """
+    fast_edges = rising_crossings(time, fast, level)
+    if fast_edges.size < 2:
+        raise MeasureError("fewer than two edges on the fast signal")
+    slow_edges = rising_crossings(time, slow, level)
+    slow_edges = slow_edges[(slow_edges >= fast_edges[0]) & (slow_edges <= fast_edges[-1])]
+    if slow_edges.size < 2:
+        raise MeasureError("fewer than two edges on the divided signal between edges of the fast one")
+    cycles = np.diff(np.interp(slow_edges, fast_edges, np.arange(fast_edges.size)))
+    counts = np.rint(cycles)
+    fraction = np.abs(cycles - counts)
+    if np.any(fraction > tolerance):
+        raise MeasureError(f"a divided period holds {cycles[np.argmax(fraction)]:.2f} fast periods, "
+                           "too far from a whole number to count")
+    return counts.astype(int)
 
 
 def divide_ratio(time, fast, slow, level):
-    """Rising edges of fast per period of slow, over the whole periods of slow.
-
-    Each slow edge is moved to the middle between fast edges, by the mean phase of all slow edges
-    against the fast edges around them, before the fast edges between them are counted. Counted from
-    the slow edges themselves, the count reads one edge short or over when the divider's delay is
-    close to a whole fast period and that period drifts, because a fast edge then moves across one end
-    of the span and not the other.
-    """
-    slow_edges = rising_crossings(time, slow, level)
-    fast_edges = rising_crossings(time, fast, level)
-    index = np.searchsorted(fast_edges, slow_edges)
-    whole = (index > 0) & (index < fast_edges.size)
-    slow_edges, index = slow_edges[whole], index[whole]
-    if slow_edges.size < 2:
-        raise MeasureError("fewer than two edges on the divided signal between edges of the fast one")
-    before, after = fast_edges[index - 1], fast_edges[index]
-    phase = (slow_edges - before) / (after - before)
-    mean_phase = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi) % 1.0
-    bounds = slow_edges - (mean_phase - 0.5) * (after - before)
-    inside = np.count_nonzero((fast_edges >= bounds[0]) & (fast_edges < bounds[-1]))
-    return inside / (slow_edges.size - 1)
+    """Rising edges of fast per period of slow, over the whole periods of slow."""
+    return float(np.mean(divide_counts(time, fast, slow, level)))
 
 
 def settle_time(time, value, level, release, final_hz, tolerance, confirm_cycles=20, window=1):

@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from veecal import measure
 
 
@@ -22,55 +24,26 @@ def supply():
     return float(value)
 
 
+# DIVIDE
+# One lost or extra edge in fewer than 63 periods moves the mean ratio by more than 0.1%, and by 6.25% in
+# its own period, so a few whole periods are enough.
+DIVIDE_RATIO = 16
+DIVIDE_PERIODS = 4
+
+
 def divide(folder, vdd):
     wave = measure.read_wrdata(folder / "wave.txt", ["v(clk_out)", "v(div_out)"])
     level = vdd / 2
-    ratio = measure.divide_ratio(wave["time"], wave["v(clk_out)"], wave["v(div_out)"], level)
+    counts = measure.divide_counts(wave["time"], wave["v(clk_out)"], wave["v(div_out)"], level)
+    if counts.size < DIVIDE_PERIODS:
+        raise measure.MeasureError(f"{counts.size} whole DIV_OUT periods in the window, {DIVIDE_PERIODS} needed")
+    worst = counts[np.argmax(np.abs(counts - DIVIDE_RATIO))]
     print(f"f_ghz = {measure.frequency(wave['time'], wave['v(clk_out)'], level) / 1e9:.5f}")
-    print(f"ratio = {ratio:.4f}")
-    print(f"ratio_error_pct = {abs(ratio / 16 - 1) * 100:.4f}")
-
-
-# WAKE
-# The release times follow benches/wake.sp.
-WAKE_CODE = 40
-WAKE_SETTLED = 100e-9   # end of the run, after the bypass has opened
-WAKE_TOLERANCE = 0.005
-WAKE_CASES = {"short": ("wave_short.txt", 2120e-9), "long": ("wave_long.txt", 100e-9)}
-
-
-def wake(folder, vdd):
-    """Both wake cases against the settled frequency of the short one, which is the awake frequency at
-    the loaded code; a case still off at the end of its run reads as its whole window, a lower bound."""
-    level = vdd / 2
-    names = ["v(clk_out)"] + [f"v(band{bit})" for bit in range(6)]
-    waves = {case: measure.read_wrdata(folder / file, names) for case, (file, _) in WAKE_CASES.items()}
-    short = waves["short"]
-    stop = short["time"][-1]
-    settled = measure.frequency(short["time"], short["v(clk_out)"], level, stop - WAKE_SETTLED, stop)
-    print(f"f_settled_ghz = {settled / 1e9:.5f}")
-    settle, changes = {}, {}
-    for case, wave in waves.items():
-        time, clock = wave["time"], wave["v(clk_out)"]
-        release = WAKE_CASES[case][1]
-        before = measure.band_code(wave, release - 1e-9, level)
-        after = measure.band_code(wave, time[-1], level)
-        if before != WAKE_CODE:
-            raise measure.MeasureError(f"{case}: band {before} before the release, {WAKE_CODE} was loaded")
-        changes[case] = bin(before ^ after).count("1")
-        try:
-            settle[case] = measure.settle_time(time, clock, level, release, settled, WAKE_TOLERANCE, window=2)
-            print(f"settled_{case} = 1")
-        except measure.NotSettled:
-            settle[case] = time[-1] - release
-            print(f"settled_{case} = 0")
-        end = measure.frequency(time, clock, level, time[-1] - WAKE_SETTLED, time[-1])
-        print(f"f_end_{case}_ghz = {end / 1e9:.5f}")
-        print(f"band_before_{case} = {before}")
-        print(f"band_after_{case} = {after}")
-        print(f"settle_{case}_ns = {settle[case] * 1e9:.2f}")
-    print(f"settle_ns = {max(settle.values()) * 1e9:.2f}")
-    print(f"code_changes = {max(changes.values())}")
+    print(f"periods = {counts.size}")
+    print(f"periods_off = {np.count_nonzero(counts != DIVIDE_RATIO)}")
+    print(f"worst_count = {worst}")
+    print(f"ratio = {counts.mean():.4f}")
+    print(f"ratio_error_pct = {abs(worst / DIVIDE_RATIO - 1) * 100:.4f}")
 
 
 # START-UP
@@ -92,7 +65,7 @@ def startup(folder, vdd):
     print(f"startup_ns = {start * 1e9:.2f}")
 
 
-FIGURES = {"divide": divide, "wake": wake, "startup": startup}
+FIGURES = {"divide": divide, "startup": startup}
 
 
 def main(argv=None):

@@ -38,7 +38,7 @@ Vref ref_drive 0 pulse(0 {vdd} {t_ramp} 200p 200p 15.425n 31.25n)
 Rref ref_drive REF 50
 
 .save v(CLK_OUT)
-.tran 10p 1000n 0 200p uic
+.tran 10p 800n 0 200p uic
 
 .control
 set num_threads=1

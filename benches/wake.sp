@@ -1,36 +1,24 @@
-veecal wake-up after 2 us of sleep with REF running, and after a sleep of unlimited length
-.param code=40 vtune=0.9
-.param t_sleep=120n t_wake=2120n
-.param first_wake=1 t_ref=10n
+veecal wake-up from the parked state at code 0
+.param code=0 vtune=0.9
+.param asleep=1 t_sleep=1n t_wake=60n t_ref=37n
 .include benches/wake_stimulus.sp
 
 * PD
-* With first_wake = 1 the operating point is taken awake, the band is loaded at 3 ns and the macro sleeps
-* from t_sleep for 2 us. With first_wake = 0 the operating point is taken asleep, which puts the held
-* lines at their leakage equilibrium, and the macro sleeps until t_wake. The release times are those of
-* the post script.
-Vpd pd 0 pwl(0 {vdd * (1 - first_wake)} {t_sleep} {vdd * (1 - first_wake)} {t_sleep + 0.2n} {vdd}
-+ {t_wake} {vdd} {t_wake + 0.2n} 0)
+* With asleep = 1 the operating point is taken in sleep, which is the parked state that any sleep longer
+* than the parking time ends in, and PD falls at t_wake. With asleep = 0 the ring runs from an awake
+* operating point and sleeps from t_sleep to t_wake.
+Vpd pd 0 pwl(0 {vdd * asleep} {t_sleep} {vdd * asleep} {t_sleep + 0.2n} {vdd} {t_wake} {vdd}
++ {t_wake + 0.2n} 0)
 
-.save v(CLK_OUT) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
+* REF is restarted in sleep and PD falls in its low phase, 23 ns after a rising edge, so the release
+* meets no runt edge and the bypass opens at one count of REF edges.
+.save v(CLK_OUT) v(DIV_OUT) v(xdut.bypass) i(Vdd) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* AFTER 2 US, REF RUNNING
-* Steps may grow to 1 ns in sleep. While the ring runs, its edges keep them short.
-tran 10p 2420n 0 1n
-wrdata wave_short.txt v(clk_out) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-
-* AFTER AN UNLIMITED SLEEP, REF RESTARTED 40 NS BEFORE THE RELEASE
-alterparam first_wake = 0
-alterparam t_sleep = 50n
-alterparam t_ref = 60n
-alterparam t_wake = 100n
-reset
-tran 10p 400n 0 200p
-wrdata wave_long.txt v(clk_out) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
+tran 10p 300n 0 200p
+wrdata wave_parked.txt v(clk_out) v(div_out) v(xdut.bypass) i(vdd) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
 .endc
 .end

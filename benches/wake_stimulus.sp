@@ -12,8 +12,7 @@ Xdut VDD 0 VTUNE IBIAS REF RST_N PD CAL band_in0 band_in1 band_in2 band_in3 band
 + CLK_OUT DIV_OUT band0 band1 band2 band3 band4 band5 done fault veecal
 
 * SOURCES AND LOADS
-Xibias bench ibias_out ibias_source
-Vibias ibias_out IBIAS 0
+Xibias bench IBIAS ibias_source
 Xvtune VTUNE vtune_source
 Xband band_in0 band_in1 band_in2 band_in3 band_in4 band_in5 band_source
 Xclk_load CLK_OUT bench clk_load
@@ -38,6 +37,6 @@ Rcal cal CAL 50
 * START
 * n3 is held low for the operating point only. Awake, the ring would otherwise rest at its balanced
 * point, where the solver never starts it. The buffer's coupled input is held low with it, where the
-* park switch holds it in sleep: the operating point taken asleep at ff_hot once put it at -1.29 V, a
-* false state of the res_xhigh_po feedback, and the first stage never switched after the release.
+* park switch holds it in sleep: a held-bias operating point taken asleep at ff_hot once put it at
+* -1.29 V, a false state of the res_xhigh_po feedback, and the first stage never switched after release.
 .ic v(xdut.n3)=0 v(xdut.xbuffer.coupled)=0

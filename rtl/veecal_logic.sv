@@ -116,8 +116,8 @@ module veecal_logic #(
     assign bypass_request = BAND_LOAD || load_meta || load_seen || sleep_sync || bypass_count != 0;
 
     // OUTPUTS TO THE ANALOG
-    // PD forces dac off and bypass on by itself. The held filter capacitors drift in a long
-    // sleep, so they must reconnect through the bypass path the moment PD falls.
+    // PD forces dac off and bypass on by itself. The filter taps and capacitors are parked
+    // with their masters through the bypass path, which must stay closed from the release.
     sky130_fd_sc_hd__or2_2 bypass_gate (.A(PD), .B(bypass_request), .X(bypass_drive));
     sky130_fd_sc_hd__buf_4 bypass_driver (.A(bypass_drive), .X(bypass));
     sky130_fd_sc_hd__inv_4 bypass_b_driver (.A(bypass_drive), .Y(bypass_b));

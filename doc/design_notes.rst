@@ -130,12 +130,15 @@ current of one stage; k is the exponent in f ∝ I^k between the DAC currents of
   an ideal-DAC trim search (design bench ``ring_tune``) landed on codes 29, 54, 45, 16 and 6 at tt,
   ss_cold, ss_hot, ff_cold and ff_hot, and on codes 10 to 44 at the eight crossings, with a step of at
   most 1.15% of f. The range was re-centred later on the extracted core (see Layout).
-- **Divider margin.** The design bench ``rf_range`` divides exactly by 16 up to 4.75, 4.0, 3.5, 6.5 and
-  5.5 GHz at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 1.2 times the ring's fastest setting (code
-  63 at 1.8 V): 4.14, 3.35, 3.45, 5.01 and 5.03 GHz. ss_hot has the least margin, 1.22 times. The driver
-  of that bench swings rail to rail, so the sign-off divide runs at code 63 and 1.8 V are the check on
-  the ring's own swing.
-
+- **Divider margin.** The first ``rf_range`` driver swung only 0.7 V at ss, so the 20% toggle margin was
+  neither shown nor disproved there. The bench now drives the buffer with a sine between the levels that
+  n3 reaches at code 63 and 1.8 V at each corner (design bench ``rf_ring``, extracted core: 0.07 to
+  1.51 V at ss_cold, 0.11 to 1.49 V at tt, 0.17 to 1.47 V at ff_hot), through 1.5 kOhm, an estimate of
+  a ring inverter's on-resistance. The division is exact at 1.2 times the fastest setting at all five
+  corners (3.26, 4.00, 3.28, 4.93 and 4.84 GHz at ss_cold, tt, ss_hot, ff_cold and ff_hot), and reaches
+  1.25, 1.40, 1.30, 1.50 and 1.50 times before the first miss (``signoff sim benches/design/rf.toml
+  rf_range --corner NAME``, schematic buffer and prescaler, 128 input cycles). ss_cold has the least
+  margin, about 4% over 1.2 times.
 - **Wake after a long sleep, first attempt.** From the leakage equilibrium of a long sleep the DAC gate
   line settles through the reference diode with a time constant of 17 to 25 ns (gm 130 to 170 uS on
   about 3 pF), and the IBIAS pin itself needs about 25 ns to come back from vdd, so a precharge must be
@@ -210,6 +213,156 @@ current of one stage; k is the exponent in f ∝ I^k between the DAC currents of
   above the line, about 1.5 V at ss_cold, where the bench's 20 uA source, a kit PMOS with about 0.4 V of
   saturation voltage, has no headroom at 1.71 V. It also overshoots the line while the pin comes down
   from vdd after sleep, and the follower can pull the line down only through its bias. It was not built.
+- **Wake from the parked state, third attempt.** No analog state is held any more. In sleep every bias
+  node of band_dac is driven to a rail, the one from which its own diode or the follower restores it with
+  full gate drive: the DAC gate line to vdd, the PMOS master and pcoarse to vss, the NMOS diode and
+  ncoarse to vdd, and the filter taps with their master through the tap switches, which the forced bypass
+  keeps closed. The IBIAS pin goes to vdd through the bias block once the reference footer opens. An
+  operating point taken asleep puts every bias node within 1 mV of its rail with or without the 100 GOhm
+  shunts (ff_hot, by hand). Four source nodes behind open switches (``ref_foot``, ``ndiode_foot``,
+  ``follow_foot``, ``master_src``) still sit between the rails, and move by about 50 mV with the shunts.
+  A buffered reference restores the gate line: a PMOS follower drives the line from the pin, and the nine
+  reference units close the loop on the pin, so their own current sets the line. The hold switch, its
+  driver and the 1 pF line capacitor are gone. The NMOS copy runs 1:1, and nine reference units against
+  24 masters triple the master current for the same ring current, which puts every pole at code 0 under
+  8 ns (design bench ``dac_poles``, schematic, ns):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Gate line
+       - Master
+       - pcoarse
+       - ncoarse
+       - Reference loop margin (degrees)
+     * - tt
+       - 4.96
+       - 5.09
+       - 5.34
+       - 2.40
+       - 71.0
+     * - ss_cold
+       - 4.73
+       - 5.66
+       - 6.74
+       - 2.74
+       - 68.7
+     * - ss_hot
+       - 6.15
+       - 6.42
+       - 6.92
+       - 3.32
+       - 70.8
+     * - ff_cold
+       - 4.09
+       - 4.05
+       - 4.19
+       - 1.80
+       - 72.2
+     * - ff_hot
+       - 5.40
+       - 4.83
+       - 4.95
+       - 2.22
+       - 73.3
+
+  The margin column is ``benches/design/reference_loop.sp`` on the schematic with the earlier half-size
+  bypass dummies; the sign-off stability bench prints the same figure on the extracted core. The wake
+  timeline (design bench ``wake_timeline``, schematic core, code 0, bypass held closed, operating point
+  taken asleep) gives the time after release for each current and for f to come within 0.5% of its awake
+  value, in ns:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - IBIAS pin
+       - Gate line
+       - Master
+       - pcoarse
+       - NMOS diode
+       - ncoarse
+       - f
+     * - tt
+       - 36.1
+       - 35.6
+       - 34.1
+       - 35.5
+       - 37.2
+       - 38.6
+       - 33.9
+     * - ss_cold
+       - 36.7
+       - 36.5
+       - 40.8
+       - 45.6
+       - 44.5
+       - 49.7
+       - 42.6
+     * - ss_hot
+       - 45.0
+       - 44.5
+       - 43.6
+       - 46.1
+       - 47.9
+       - 50.0
+       - 44.8
+     * - ff_cold
+       - 28.6
+       - 28.1
+       - 27.7
+       - 28.7
+       - 30.1
+       - 31.2
+       - 27.8
+     * - ff_hot
+       - 36.3
+       - 35.4
+       - 33.8
+       - 34.7
+       - 36.4
+       - 37.4
+       - 33.4
+
+  The coarse current is within 0.5% by 50 ns at the worst corner against the plan's 60, and f by 45 ns
+  against 75. The time goes into the reference loop: the units first discharge the pin's 0.5 pF from vdd
+  with the line parked high, the DAC current overshoots up to about three times for a few ns, and the loop's
+  crossover of 17 to 26 MHz then sets 28 to 45 ns. The failures met on the way:
+
+  - A low-threshold NMOS follower put the pin at 1.40 V at tt and 1.49 V at ss_cold, where the bench's
+    bias source delivered only 18.2 and 15.4 uA. The PMOS follower puts the pin below the line, at 0.38
+    to 0.63 V, with the reference units 45 mV or more above saturation at ss_cold. They then run at a
+    lower drain voltage than the DAC units, which carry 2 to 5% more than IBIAS/9, a common gain that the
+    search trims and the base group was re-centred for (28 units).
+  - With the 27-unit reference and eight masters, the master's 25 uA on 2.7 pF gave a 14 ns time
+    constant and the coarse current settled in 106 ns at tt and 137 ns at ss_hot (scratch decks). Sixteen
+    masters left pcoarse's pole at 9.8 ns at ss_hot.
+  - Twice the follower bias overdamped the loop and woke 4 to 5 ns later at ss_hot.
+  - Scaling the NMOS diode footer with the copy ratio left it 8 um wide at three times the current, ncoarse
+    rose and the ss_cold band moved four codes. It is 24/0.5 um, at the old current density.
+  - With the pin and the parked line both at vdd the 40 um follower leaked 5 uA at ff_hot. Its footer
+    now opens in sleep, and the core leaks 2.2 nA (schematic).
+- **Frequency step when the bypass opens.** Two causes were found. On the schematic (code 0, bypass
+  opened through the logic's buf_4 and inv_4, design bench ``bypass_step`` and scratch variants of it),
+  the charge that the bypass and tap switches release moves pcoarse by 0.2 mV at once and the taps'
+  charge relaxes into pcoarse through the ladder over about 100 ns: -0.10% at tt and -0.09% at ss_hot
+  with the earlier 4 um switches, -0.26% and -0.16% with the 12 um switches. Slower gate edges made it
+  worse (-0.31 to -0.66% for 100 kOhm to 1 MOhm in series with the gates), because half-size dummies
+  then over-compensate, and single-type switches were worse too (-0.37% at tt). Half-size dummies on
+  every tap switch removed the slow part, and with them capacitor-side dummies of 0.6 of the switch width
+  brought the schematic step to -0.05% at tt and 0.00% at ss_hot with the 12 um switches (between 0.5 and
+  0.6 the lines cross zero near 0.67 for pcoarse and 0.51 for ncoarse, by interpolation). On the extracted
+  core the bypass wiring couples 11.0 fF onto pcoarse against 5.8 fF from bypass_b, and with half-size
+  dummies pcoarse fell 3.3 mV and f rose 1.2% at the opening (1.0 to 1.6% in the whole circuit). The
+  dummies are therefore sized on the extracted core (NMOS 15 um on pcoarse, 5 um on ncoarse, PMOS 6 um),
+  and the tap dummies were not added. The wake bench prints the step, which stays above the plan's 0.1%
+  at some corners (``signoff/pending``). A schematic run now sees a step of about 1%, because it lacks
+  the wiring coupling that the dummies cancel. Shielding pcoarse from the bypass line in the layout, so
+  that the schematic and the extracted core need the same dummies, and the tap dummies are the next step.
+- **Held-state benches removed.** The design benches ``dac_hold``, ``dac_wake`` and ``dac_wake_long``
+  measured the drift and recovery of the held gate line, which no longer exists; their figures above are
+  history. ``wake_timeline`` replaces them.
 - **Summed group currents misread the major carry.** The DAC footer's drop is shared by every group, so
   superposition fails and the sum of the group currents reads the 31 to 32 step 0.44 LSB low at nominal.
   The DNL design bench ``dac_dnl`` measures both sides of each carry instead. Under 20 fixed-seed samples
@@ -397,6 +550,21 @@ Output path
   to 1.3 V, and the regular-threshold common stage switched above a1's mean. Low-threshold NMOS in the
   common, clock and divider stages put each switching point on its input's mean.
 
+- **The buffer oscillated by itself with the ring at rest.** The stability bench (Middlebrook's double
+  injection at the feedback resistor's coupled end, n3 at AC ground) found the self-bias loop
+  regenerative at DC at tt (+18.9 dB at 180 degrees) and ff_hot (+4.5 dB), and 48.8 degrees of margin at
+  ss_hot. The first stage ran from the switched rail vbuf with the rest of the chain. At rest every
+  chain stage sits near its switching point and draws crowbar current, the 48 um header turns changes
+  of that current into changes of vbuf, and they reached a1 through XMp1's source: with coupled driven
+  at tt, a1 followed it at +8.8 instead of the stage's own -12.9. A transient with n3 at rest showed
+  CLK_OUT toggling every 7.7 ns. The first stage now runs from vdd, and the margin is 81.1, 72.3, 75.8,
+  86.1 and 86.5 degrees at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff sim signoff/veecal.toml
+  stability --corner NAME``, schematic). The parked input keeps XMn1 off in sleep, and the buffer and
+  prescaler leak at most 8.0 nA at ff_hot against 4.8 nA before (design bench ``rf_sleep``).
+- **A regenerative loop read as a pass.** The first stability bench took the margin as 180 degrees plus
+  the phase at unity gain. A loop gain that is negative at DC starts at 180 degrees, so tt read 307 degrees.
+  The phase is now counted from -180 degrees in that case, and a loop that never reaches unity gain gives no
+  figure and fails.
 - **Buffer header too small.** A 16 um HVT header left the buffer rail 89 mV low at ss_cold and CLK_OUT
   reached 1.66 V. The high-threshold PMOS is weak at ss and -20 C, so the header is now 48 um (prescaler
   16 um).
@@ -542,3 +710,21 @@ Benches
 - **Repeated breakpoint samples.** ngspice writes a breakpoint twice at the same time, which the crossing
   code first refused as time running backwards. Equal-time samples are merged, and time that decreases
   still fails.
+- **Divider count while the ring changes speed.** After BAND_LOAD the ring moves from band 32 to the
+  loaded code. At code 0 its period grows from 450 to 750 ps while the CLK_OUT to DIV_OUT delay (0.57 ns
+  at tt, 0.78 ns at ss_hot) slides across a whole CLK_OUT edge, and a plain count between DIV_OUT edges
+  read 15 in one period (tt and ss_hot, code 0, 0 V). The count now places each DIV_OUT edge on the
+  interpolated CLK_OUT cycle number and refuses any period more than 0.3 cycle from a whole number. The
+  figure is the worst single period, so one lost edge reads 6.25%.
+- **Divide run stopped on its last edge.** The divide deck stops once DIV_OUT has given five rising edges.
+  At ss_hot, code 0, 1.8 V it stopped 0.23 ns after the fifth, with no CLK_OUT edge after it, and the post
+  script read three periods and failed. Runs now continue 2 ns past the stop.
+- **Group currents with the bypass open.** The operating points of the overlap sweep had the bypass open,
+  where the 100 GOhm shunts drop about 4 mV across the 4 MOhm filter and the code steps read about 6.7%
+  small. Near-tied transitions then swapped (tt sample 2: 3 to 4 over 1 to 2). The sweep now keeps the
+  bypass closed and powers the load inverter from its own supply, so its current stays out of the steps.
+- **ngspice control blocks.** A sweep by ``alter`` without ``reset`` runs its operating points five times
+  faster (64 in 4.4 s against 21 s), but a transient after ``alter`` alone ran about 1.5 times slower, so
+  the overlap deck's transients re-parse with ``alterparam`` and ``reset``, and the bench checks on one
+  code current that the sample's mismatch draw held. A vector made after an analysis is lost when the next
+  analysis opens a plot, so figures are kept in vectors made before the first analysis or in variables.

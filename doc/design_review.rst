@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before design work started, the first cut once it had landed, and the plan
-revised after that once more. Each finding below is one that held, with the failing case, its severity,
+The plan was reviewed twice before design work started, the first cut once it had landed, the plan
+revised after that once more, the drawn core once it had landed, and the plan of the wake revision once
+more. Each finding below is one that held, with the failing case, its severity,
 what was done about it and the test or run that covers it. "Pending" names the part that will bring the
 test, and the item stands in ``signoff/pending`` until then.
 
@@ -163,7 +164,8 @@ Review of the first cut
        follower's offset put the gate line about 8 mV under IBIAS at ss_cold, and on the extracted core the
        trim search there ended on code 63 with FAULT, so it was taken out too (design notes). Two of three
        attempts are recorded. The bypass opens 140 to 150 ns after release while the line is still
-       recovering, and the filter then holds f 2.6% (ff_hot) to 39.6% (ss_cold) low (design notes).
+       recovering, and the filter then holds f 2.6% (ff_hot) to 39.6% (ss_cold) low (design notes). The third
+       attempt (X1) replaces the hold.
      - ``wake`` bench runs both cases at every corner and prints the worse; wake_time stands in
        ``signoff/pending``.
    * - V3
@@ -211,8 +213,8 @@ Review of the revised plan
    * - W1
      - The wake budget relied on the hold, which needs about 90 ns to recharge the gate line from IBIAS.
      - Critical
-     - Not fixed; see V2.
-     - ``wake`` bench, long-sleep case, at every corner.
+     - Not fixed here; see V2. The third attempt (X1) parks every bias node and holds nothing.
+     - ``wake`` bench from the parked state at every corner.
    * - W2
      - With a fixed wait per decision the search did not fit 256 cycles.
      - Serious
@@ -229,3 +231,102 @@ Review of the revised plan
      - Moderate
      - Longest benches first; the budget is about 170 CPU minutes.
      - The clean-clone CI time in ``doc/ci.rst``.
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - After a long sleep f stays 2.6% (ff_hot) to 39.6% (ss_cold) low for microseconds, because the held
+       gate line recovers from 20 uA alone and the filter then freezes pcoarse and ncoarse.
+     - Critical
+     - No analog state is held. In sleep every bias node is parked at a rail, a PMOS follower closed
+       through the reference units restores the gate line, the NMOS copy runs 1:1 and the masters carry
+       three times the current, so every pole at code 0 is under 8 ns. The wake timeline is 28 to 50 ns for
+       the coarse current and 28 to 45 ns for f (schematic).
+     - ``wake`` bench from the parked state at every corner and 10 ns into a sleep at ss_cold and ff_hot;
+       ``wake_timeline`` and ``dac_poles`` design benches (design notes).
+   * - X2
+     - CI took 71.6 min and 506 CPU minutes on a clean clone.
+     - Serious
+     - One wake case a corner from the parked state, divide runs that stop after four DIV_OUT periods,
+       free-run on the core, one ngspice run per overlap sample with short windows, active power from the
+       whole bench, shorter trial windows.
+     - Per-bench CPU table and the clean-clone time in ``doc/ci.rst``.
+   * - X3
+     - The buffer's self-biased first stage is a feedback loop with no stability row.
+     - Serious
+     - Stability bench with Middlebrook's double injection at the feedback resistor. It found the loop
+       regenerative at tt and ff_hot: the first stage ran from the switched buffer rail, whose drop
+       followed the chain's crowbar current. The first stage now runs from vdd, 72 to 87 degrees at the
+       five corners.
+     - ``stability`` bench, row buffer_bias_stability, five corners.
+   * - X4
+     - The README's results table mixed runs.
+     - Moderate
+     - Every figure in the table comes from one clean-clone CI run and names it.
+     - The README table against that run's report.
+   * - X5
+     - The prescaler margin bench's driver swung only 0.7 V at ss.
+     - Moderate
+     - The buffer is driven between the levels that n3 reaches at code 63 and 1.8 V at each corner, through
+       1.5 kOhm. Exact division at 1.2 times the fastest setting at all five corners; least reach 1.25
+       times at ss_cold.
+     - ``rf_ring`` and ``rf_range`` design benches (design notes).
+   * - X6
+     - k of 0.7 is out of reach for this stage and no longer needed.
+     - Moderate
+     - Threshold dropped; k is printed at every corner, and the band's 4-code margin is the test.
+     - ``tuning`` bench at five corners and the crossing runs (codes 9 to 53).
+   * - X7
+     - f steps 0.3 to 0.48% when the bypass opens.
+     - Serious
+     - In part. The step is the switches' released charge and, on the extracted core, 11 fF of bypass
+       wiring on pcoarse. Capacitor-side dummies sized on the extracted core bring it to -0.22 to +0.02% in
+       the whole circuit, above the 0.1% aimed at at some corners; tap dummies and a shield are the next
+       step.
+     - ``wake`` bench prints the step at every corner; ``bypass_step`` design bench; ``signoff/pending``.
+
+Review of the wake revision
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - An up-mirror's gain error uses up the band's margin at ss_cold.
+     - Serious
+     - The buffered reference was built, whose gain is set by the reference units themselves; the up-mirror
+       was not needed.
+     - ``tuning`` bench at five corners and eight crossings: codes 9 to 53.
+   * - Y2
+     - 180 CPU minutes cannot carry the locked whole-circuit rows.
+     - Serious
+     - Budget of 240 CPU minutes for this step within the plan's 300, from a table of CPU time per bench.
+     - ``doc/ci.rst``.
+   * - Y3
+     - A per-line budget of 0.1% in 50 ns cannot be met and does not imply the row.
+     - Moderate
+     - The budget is the coarse current within 0.5% by 60 ns and f by 75 ns; poles stated at code 0.
+     - ``wake_timeline`` and ``dac_poles`` design benches at five corners.
+   * - Y4
+     - Parking at full gate drive starts the ring above the prescaler's limit, and no bench watched DIV_OUT
+       or the supply current at release.
+     - Moderate
+     - The wake bench prints the time from which every DIV_OUT period holds exactly 16 CLK_OUT periods and
+       the peak supply current in the first 40 ns.
+     - ``wake`` bench, figures divide_exact_ns and peak_supply_ma.

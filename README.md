@@ -2,11 +2,16 @@
 
 veecal is a power-gated, self-calibrating ring VCO hard macro for the 2.4 GHz synthesizer of a Bluetooth-
 and Zigbee-class radio, on SKY130 at 1.8 V. A three-stage current-starved inverter ring runs from two
-starving currents in parallel. The coarse current comes from a 6-bit band DAC on the 20 uA bias input, is
-low-pass filtered below 100 kHz and held on its capacitors through sleep. The fine current comes from the
-V-to-I tuning converter (vtoi) and is not filtered, so the tuning port stays fast. The band code lives in
-always-on logic, so wake-up needs no new search. The buffer's first stage is AC-coupled and biases
-itself, so it follows the centre of the ring's swing at every corner.
+starving currents in parallel. The coarse current comes from a 6-bit band DAC on the 20 uA bias input and
+is low-pass filtered below 100 kHz. The fine current comes from the V-to-I tuning converter (vtoi) and is
+not filtered, so the tuning port stays fast. The band code lives in always-on logic, so wake-up needs no
+new search. The buffer's first stage is AC-coupled and biases itself, so it follows the centre of the
+ring's swing at every corner.
+
+Sleep holds no analog state. PD drives every bias node of band_dac to a rail, so the macro wakes from the
+same parked state after a sleep of any length. A PMOS follower, closed through the reference units on
+the IBIAS pin, pulls the DAC gate line back within about 45 ns, and the masters run at three times the
+ring's unit current so that every pole of the coarse chain stays under 8 ns at code 0.
 
 Each ring stage runs from small reservoir capacitors on its starving nodes, which the starving devices
 refill at their own current, so the frequency follows the current at every corner. The core (vtoi,
@@ -16,9 +21,9 @@ extracted netlist. The buffer, the prescaler and the logic (synthesised onto kit
 The band search, the Python model, the logic flow and the datasheet come later.
 
 ```
- IBIAS -> reference diode -[hold]-> band_dac (base + 63 units) -> coarse master -[RC filter, bypass]---> pcoarse, ncoarse -+
- VTUNE -> vtoi (LVT NMOS, poly degeneration) -> fine master ----------------------------------------------> pfine, nfine -----+
-                                                                                                                               v
+ IBIAS -> reference loop (PMOS follower, 9 units) -> band_dac (base + 63 units) -> coarse master -[RC filter, bypass]-> pcoarse, ncoarse -+
+ VTUNE -> vtoi (LVT NMOS, poly degeneration) -> fine master -----------------------------------------------------------> pfine, nfine -----+
+                                                                                                                                           v
                                                ring: 3 stages, coarse and fine starving devices in parallel, reservoirs on sp and sn
                                                n3 -> AC-coupled buffer -> CLK_OUT (clamped low in sleep)
                                                                    +---> prescaler TSPC /16 -> DIV_OUT (clamped low in sleep)

@@ -463,13 +463,21 @@ script. It is clean in Magic and KLayout DRC and matched by netgen (``signoff ru
   and 7 (``signoff sim`` of ``tuning`` at each corner), so ss_cold left only three codes above it. With
   27 units (0.74 uA a unit) it lands on codes 6 at ff_hot and 57 at ss_cold (``tuning`` at those
   corners); the other corners are in the results of the README.
+- **Band range with the reference loop.** The reference units of the follower loop run at a lower drain
+  voltage than the DAC units, which then carry 2 to 5% more than IBIAS/9. With the base group at 31
+  units the search landed on codes 26, 50 and 5 at tt, ss_cold and ff_hot (extracted core). With 28
+  units it lands on 29, 53, 48, 14 and 9 at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff sim`` of
+  ``tuning`` at each corner). The redrawn core is 52,986 um² against 59,734 um² before, by the same
+  bounding-box measure, because the hold capacitor went.
 
 Crossings
 ---------
 
 The trim search of the ``tuning`` bench was run once at each crossing on the extracted core with the
-schematic buffer and prescaler, by ``signoff sim benches/design/crossings.toml tuning --corner NAME``.
-Passives go with the transistors at the five locked corners, so the last four rows cross them.
+schematic buffer and prescaler, by ``signoff sim benches/design/crossings.toml tuning --corner NAME``,
+with the 9-unit reference and the buffer's first stage on vdd. The bypass dummies were resized after
+these runs; they do not act in the trials, which keep the bypass closed. Passives go with the
+transistors at the five locked corners, so the last four rows cross them.
 
 .. list-table::
    :header-rows: 1
@@ -479,40 +487,41 @@ Passives go with the transistors at the five locked corners, so the last four ro
      - f at 0.6, 0.9, 1.2 V (GHz)
      - Half-spans below and above (%)
    * - ss, 1.89 V, -20 C
-     - 43
-     - 2.283, 2.439, 2.599
-     - 6.40, 6.52
+     - 39
+     - 2.282, 2.433, 2.591
+     - 6.24, 6.49
    * - ss, 1.89 V, 85 C
-     - none
-     - CLK_OUT stuck high (see Output path)
-     -
+     - 36
+     - 2.291, 2.438, 2.576
+     - 6.00, 5.68
    * - ff, 1.71 V, -20 C
      - 19
-     - 2.181, 2.449, 2.690
-     - 10.98, 9.83
+     - 2.177, 2.441, 2.677
+     - 10.82, 9.65
    * - ff, 1.71 V, 85 C
-     - 11
-     - 2.179, 2.442, 2.662
-     - 10.76, 9.02
+     - 13
+     - 2.191, 2.446, 2.662
+     - 10.41, 8.81
    * - tt, passives high
      - 31
-     - 2.263, 2.444, 2.615
-     - 7.38, 7.03
+     - 2.272, 2.445, 2.613
+     - 7.10, 6.85
    * - tt, passives low
      - 27
-     - 2.203, 2.440, 2.654
-     - 9.71, 8.79
+     - 2.214, 2.442, 2.652
+     - 9.35, 8.59
    * - ss_hot, passives low
      - 45
-     - 2.309, 2.438, 2.540
-     - 5.31, 4.16
+     - 2.320, 2.446, 2.547
+     - 5.13, 4.16
    * - ff_cold, passives high
      - 18
-     - 2.213, 2.451, 2.686
-     - 9.71, 9.59
+     - 2.202, 2.446, 2.676
+     - 9.99, 9.40
 
-Every band but one lies within the codes 13 to 57 that the five corners span, so the range holds at the
-crossings. The one miss is the buffer at ss, 1.89 V, 85 C.
+Every band lies within the codes 9 to 53 that the five corners span, no search ended on FAULT, and the
+buffer now works at ss, 1.89 V, 85 C, where the fixed-threshold stage had left CLK_OUT stuck high. The
+runs with the held gate line and 27 reference units landed on codes 11 to 45.
 
 Output path
 -----------

@@ -53,7 +53,6 @@ Cbuf buf 0 10f
 .control
 set num_threads=1
 save v(vdd) v(out)
-let half = 0.5*v(vdd)[0]
 foreach size 32 16 8 4 2 1
   alterparam step = $size
   reset

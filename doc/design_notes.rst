@@ -376,54 +376,83 @@ current of one stage; k is the exponent in f ∝ I^k between the DAC currents of
 Settling
 --------
 
-The search takes its first wait and the wait of each bit from these design-bench figures (schematic).
+The search takes its first wait and the wait of each bit from these design-bench figures (schematic core,
+9-unit reference, bypass closed), run once a corner on 2026-12-26.
 
-- **Start-up** (design bench ``startup``): from the end of a 200 ns supply ramp with every capacitor
-  empty and IBIAS flowing, reset released at the end of the ramp and the bypass held closed, f is within
-  0.1% of its settled value at code 32 after 165 ns at tt with the present circuit. With the follower
-  precharge, since removed, the same bench read 168 ns at ss_hot, 111 ns at ss_cold and 102 ns at
-  ff_hot; ff_cold was not run. With the present circuit (27-unit reference, AC-coupled buffer) the
-  bench reads 226 ns at ss_cold and 227 ns at ss_hot (``signoff sim benches/design/startup.toml startup``
-  at each corner); at ff_cold the run did not finish within its 40 minutes, and tt and ff_hot were not
-  run again. The first wait of the search is therefore at least 8 REF cycles (250 ns).
-- **Code steps** (design bench ``dac_step``, bypass closed, 32-period windows, run while the follower
-  precharge was still in the netlist, which does not act outside the wake window): time to 0.1% for
-  steps up and down, in ns.
+- **Start-up** (design bench ``startup``, ``signoff sim benches/design/startup.toml startup --corner
+  NAME``): the whole macro from a 200 ns supply ramp with every capacitor empty and IBIAS flowing, reset
+  released at the end of the ramp and band 32 loaded with the bypass closed. f is within 0.1% of its
+  settled value (16-period averages, every later one within 0.1%) after 54.8 ns at tt, 75.6 ns at
+  ss_cold, 67.2 ns at ss_hot, 30.9 ns at ff_cold and 30.9 ns at ff_hot. At ff the ring runs up to 44%
+  (ff_hot) and 75% (ff_cold) fast in its first 10 ns, before the gate line has come up, and falls to
+  its value; at tt it starts 37% slow and overshoots
+  by 51% at 16 ns. The worst figure, 75.6 ns at ss_cold, makes the search's first wait 3 REF cycles
+  (93.75 ns). With the held gate line and the 27-unit reference the same bench read 165 to 227 ns.
+- **Code steps** (design bench ``dac_step``, ``signoff sim benches/design/dac.toml dac_step --corner
+  NAME``): steps from code 32 (31 for the 32-code step) up by the step at 100 ns and back at 400 ns.
+  Each figure is the end of the last 32-period window, one started every 2 ns, whose mean frequency is
+  more than 0.1% from the settled one, counted from the step, so it includes the window's own 9 to
+  14 ns. Time up / down in ns:
 
   .. list-table::
      :header-rows: 1
 
      * - Step (codes)
        - tt
+       - ss_cold
        - ss_hot
+       - ff_cold
        - ff_hot
      * - 32
-       - 75 / 85
-       - 86 / 95
-       - 227 / 218
+       - 33.0 / 39.3
+       - 32.9 / 41.4
+       - 40.9 / 49.1
+       - 25.7 / 31.6
+       - 31.7 / 37.5
      * - 16
-       - 68 / 79
-       - 63 / 117
-       - 219 / 202
+       - 31.9 / 35.2
+       - 33.7 / 39.3
+       - 39.6 / 46.7
+       - 26.5 / 29.7
+       - 30.3 / 33.2
      * - 8
-       - 52 / 47
-       - 42 / 49
-       - 82 / 118
+       - 30.7 / 33.3
+       - 32.4 / 35.2
+       - 36.2 / 42.6
+       - 25.0 / 25.6
+       - 28.8 / 29.2
      * - 4
-       - 27 / 47
-       - 41 / 43
-       - 196 / 122
+       - 26.9 / 29.2
+       - 29.0 / 31.3
+       - 32.5 / 36.8
+       - 21.4 / 23.6
+       - 23.2 / 25.2
      * - 2
-       - 25 / 29
-       - 36 / 93
-       - 226 / 132
+       - 21.2 / 21.2
+       - 25.4 / 27.6
+       - 24.7 / 30.7
+       - 17.4 / 17.7
+       - 13.0 / 15.4
      * - 1
-       - 21 / 25
-       - 29 / 31
-       - 202 / 218
+       - 15.1 / 15.2
+       - 17.4 / 19.2
+       - 16.6 / 22.8
+       - 9.5 / 11.8
+       - 11.1 / 11.4
 
-  At ff_hot the figures are set by the solver, whose 20 ps step limit leaves period noise near 0.1% at
-  3.1 GHz, and not by the circuit. ss_cold and ff_cold were not run.
+  One code moves f by 0.89% at tt, 0.93% at ss_cold, 0.82% at ss_hot, 0.89% at ff_cold and 0.77% at
+  ff_hot at code 32 (the same runs), under the plan's 1.2%. Every step settles within 49.1 ns (32 codes
+  down at ss_hot), so two REF cycles (62.5 ns) serve every bit at every corner; one cycle (31.25 ns)
+  would serve the 1-code step everywhere and the 2-code step with 0.6 ns to spare at ss_hot. These are
+  schematic figures: the extracted core's wiring slows the bias lines, and the extracted wake from the
+  parked state (40 to 58 ns to 0.5%, wake bench) is the nearest extracted figure.
+- **Solver noise.** The first runs of the new table used the trapezoidal rule at the 20 ps step limit.
+  A single 32-period window in a settled run then read up to 0.17% off (tt, step 4, at 260 and 660 ns,
+  with the gate line, pcoarse and ncoarse steady to 10 uV), so the "last window outside 0.1%" came late:
+  up to 226 ns at ff_hot and 190 ns at tt. Cause: the integration error of the trapezoidal rule at the
+  ring's edges. Fix: the deck sets gear with trtol=1, which holds a settled run's windows to 5 ppm
+  (the same probe); a 10 ps step limit removed the outliers too, but shifted f by 0.3%. The table
+  recorded before with the held gate line (75 to 227 ns) carried the same error.
 
 Layout
 ------

@@ -219,13 +219,14 @@ Review of the revised plan
      - With a fixed wait per decision the search did not fit 256 cycles.
      - Serious
      - Settling of every step size recorded, so each bit of the search can take its own wait.
-     - ``dac_step`` design bench at tt, ss_hot and ff_hot; table in the design notes. The cocotb search
-       bench comes with the band search.
+     - ``dac_step`` design bench at the five corners (schematic); table in the design notes: every step
+       within 49.1 ns, two REF cycles. The cocotb search bench comes with the band search.
    * - W3
      - The first window after power-up could count a ring whose bias was still charging.
      - Serious
      - The start-up time from empty capacitors is recorded for the search's first wait.
-     - ``startup`` design bench; the d_cosim run comes with the band search.
+     - ``startup`` design bench at the five corners (schematic): 30.9 to 75.6 ns, a first wait of three
+       REF cycles. The d_cosim run comes with the band search.
    * - W4
      - The CI budget assumed every core busy.
      - Moderate

@@ -50,6 +50,10 @@ Cbuf buf 0 10f
 
 .ic v(xring.n1)=0
 
+* Trapezoidal integration at the 20 ps step limit left single 32-period windows 0.17% off in a settled
+* run (tt, step 4), which read as late settling; gear with trtol=1 holds them to 5 ppm.
+.options method=gear trtol=1
+
 .control
 set num_threads=1
 save v(vdd) v(out)

@@ -3,7 +3,7 @@
 * PMOS STARVING
 * Wide and long, so they stay saturated with the 0.2 to 0.4 V that the inverter leaves them at
 * 1.71 V, and stiff against the swing of sp. Drains shared in pairs.
-XMpc0 sp pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58   $ 8 coarse units, 1:1 to the coarse master, about 4 uA/um
+XMpc0 sp pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58   $ 8 coarse units, a third of the 24-unit coarse master, about 4 uA/um
 XMpc1 sp pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
 XMpc2 sp pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
 XMpc3 sp pcoarse rail_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
@@ -24,7 +24,7 @@ XMp out in sp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps
 XMn out in sn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ rise and fall within 10% at tt
 
 * NMOS STARVING
-XMnc0 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58   $ 8 coarse units, 2:1 to the four NMOS diode units
+XMnc0 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58   $ 8 coarse units, a third of the 24-unit NMOS diode
 XMnc1 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
 XMnc2 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58
 XMnc3 sn ncoarse rail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.58 pd=2.29 ps=4.58

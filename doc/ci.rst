@@ -77,12 +77,98 @@ Time
 We aim at 240 CPU minutes or less for the whole run, so that a machine with two cores still finishes
 within CI's 120 minutes. The plan's limit is 300 CPU minutes, about 50 minutes on this 8-core machine.
 
-The clean-clone run of commit 30665a2, started as ``clean=$(mktemp -d) && git clone -q . $clean/veecal &&
-cd $clean/veecal && HOME=$(mktemp -d) bash .ci/run``, took 1 h 11 min 37 s and 506 CPU minutes (by
-``/usr/bin/time``), 7.1 cores busy on average. About 225 CPU minutes went to the wake bench (two cases a
-corner), 140 to the 60 overlap samples, 117 to the 20 divide runs, 67 to the five free-run runs and 22
-to the power bench's second search and whole-circuit run. Earlier clean clones took 490 and 517 CPU
-minutes.
+The clean-clone run of commit 0bb8391 on 2026-12-26, started at 14:11 UTC as ``clean=$(mktemp -d) &&
+git clone -q . $clean/veecal && cd $clean/veecal && HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run``
+with no other run of ours on the machine, took 34 min 46 s of wall time and 223.2 CPU minutes
+(13,298.6 s user and 90.9 s system, by ``/usr/bin/time``), 6.4 cores busy on average, and exited 0.
+The clean-clone run of commit 30665a2 before the cuts took 1 h 11 min 37 s and 506 CPU minutes.
+
+Per-bench time in that run
+--------------------------
+
+signoff does not report CPU time per bench, and the runs were not timed one by one. The table gives, for
+each bench, the sum over its ngspice runs of each run's wall time, read from the modification times of
+the files in its run folder (from the first file written to the last). Every ngspice run is one thread,
+so a run's wall time bounds its CPU time from above; where more runs than cores were active (the wake
+bench runs its two cases side by side) it overstates it. The sum of the table, 248.6 minutes, is
+therefore above the 223.2 CPU minutes that ``/usr/bin/time`` measured for the whole run, which also
+holds the unit tests, the logic benches, synthesis, the layout and the core's DRC, LVS and extraction.
+The "before" column is the clean-clone run of 30665a2, broken down as it was recorded then.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ngspice runs
+     - Sum of run times (min)
+     - Longest run (min)
+     - Before (CPU min)
+   * - wake
+     - 7 (five parked cases, two interrupted)
+     - 106.8
+     - 19.2 (ff_cold, parked)
+     - about 225 (two cases a corner)
+   * - divide
+     - 20
+     - 56.0
+     - 4.2
+     - 117
+   * - overlap
+     - 60
+     - 26.2
+     - 0.6
+     - 140
+   * - whole (trial search and whole circuit)
+     - 7
+     - 20.0
+     - 16.6 (whole circuit at band 29)
+     - not broken out
+   * - power
+     - removed
+     - 0
+     -
+     - 22
+   * - tuning
+     - 40
+     - 18.7
+     - 0.7
+     - not broken out
+   * - sleep
+     - 1
+     - 6.3
+     - 6.3
+     - not broken out
+   * - core (``signoff/core.toml``)
+     - 21
+     - 5.7
+     - 0.3
+     - not broken out
+   * - freerun
+     - 5
+     - 4.1
+     - 1.0
+     - 67
+   * - pushing
+     - 5
+     - 4.1
+     - 0.9
+     - not broken out
+   * - stability
+     - 5
+     - 0.6
+     - 0.3
+     - not a bench then
+   * - logic
+     - 1 (Icarus)
+     - 0.0
+     - 0.0
+     - not broken out
+
+The wake bench is now the largest part: the whole circuit costs about 3 CPU seconds per simulated ns,
+and each parked case runs 300 ns.
+
+Where the time went and how the benches were cut
+------------------------------------------------
 
 The whole circuit costs about 2 to 3.5 CPU seconds per simulated ns, more with a fast ring than with a
 slow one, and each of its runs spends about 16 s reading the models and finding its operating point.
@@ -90,6 +176,8 @@ The core with its output path costs about 0.8 s per ns and the core alone about 
 about 2 s for the start of each run, so for these decks the length of the transient is what counts.
 The benches were cut on these figures:
 
+- The wake bench runs one case a corner, released from the parked state at code 0, and the interrupted
+  sleep only at ss_cold and ff_hot.
 - active_power comes from the whole bench's own run, so the power bench and its second trial search
   are gone.
 - A divide run stops once DIV_OUT has risen five times, where it used to run to 110 ns.
@@ -101,81 +189,3 @@ The benches were cut on these figures:
   and read 91.33% and 91.23%, in 170 s and 24 s.
 - The core runs of the trim search, tuning and pushing use a window from 12 to 24 ns in place of 8 to
   30 ns, and the core-alone runs of ``signoff/core.toml`` stop at 25 ns.
-
-Per-bench CPU time
-------------------
-
-These are single-corner measurements by ``signoff sim signoff/veecal.toml BENCH --corner NAME -j 1``
-(``signoff/core.toml`` for the core), timed by ``/usr/bin/time`` on 2026-12-26 on a machine shared with
-other runs. "Before" is the benches of commit 62f8c88, "after" the cut benches. Where a bench was not
-run before, the old deck was run by hand on the same netlist as the new one, or the figure is an
-estimate, as marked. A total is the measured time scaled to the runs of a sign-off run, not a measured
-sign-off run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Measured at
-     - CPU before
-     - CPU after
-     - Runs in a sign-off run
-     - Total after (CPU min)
-   * - whole
-     - tt
-     - about 800 s (estimate)
-     - 756 s
-     - 1
-     - 12.6
-   * - power
-     - not run
-     - 22 CPU min in the clean clone
-     - removed
-     - none
-     - 0
-   * - divide
-     - all five corners (four runs each)
-     - 240 s a run (tt, code 0, 0 V)
-     - 469 s for the four runs at tt, 2254 s for all 20
-     - 20
-     - 38
-   * - freerun
-     - tt, ss_cold
-     - 13.4 min a run in the clean clone
-     - 31 s a run
-     - 5
-     - 2.6
-   * - tuning
-     - tt
-     - 30.3 s a core run (old deck by hand)
-     - 23.6 s a core run, 196 s in all
-     - 5
-     - 16.3
-   * - overlap
-     - tt, ss_cold, ss_hot (20 samples each)
-     - 114 s a sample (tt)
-     - 1526 s for all 60 samples, 24 to 29 s a sample
-     - 60
-     - 25.4
-   * - pushing
-     - tt
-     - 55 s (old deck by hand)
-     - 44 s
-     - 5
-     - 3.7
-   * - sleep
-     - ff_hot
-     - same deck, not run
-     - 431 s
-     - 1
-     - 7.2
-   * - core (``signoff/core.toml``)
-     - tt
-     - not measured
-     - 111 s
-     - 3
-     - 5.6
-
-These benches come to about 111 CPU minutes. Divide, overlap, free-run and power, which took 346 CPU
-minutes of the clean clone, come to about 66 of them. The wake and stability benches, the logic and the
-core's DRC, LVS and extraction are not in the table.

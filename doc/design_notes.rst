@@ -28,7 +28,7 @@ Core
   A transmission gate replaced it.
 - **vtoi upper half-span at ss_cold.** With the new ring, the first-cut vtoi gave +4.4% above 0.9 V. The
   input device went to 20/0.5 with 7 kOhm degeneration and the masters to two units, which keeps the
-  master's |Vgs| at 0.94 V (limit 0.95 V) and gives +5.3%.
+  master's \|Vgs\| at 0.94 V (limit 0.95 V) and gives +5.3%.
 
 - **Held lines leaked through wide hold switches.** Transmission gates of 4 and 8 um on the filter
   capacitors let pcoarse drift +2.0 mV/us and ncoarse +2.8 mV/us at ff_hot, because with the bypass held
@@ -498,6 +498,12 @@ script. It is clean in Magic and KLayout DRC and matched by netgen (``signoff ru
   units it lands on 29, 53, 48, 14 and 9 at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff sim`` of
   ``tuning`` at each corner). The redrawn core is 52,986 um² against 59,734 um² before, by the same
   bounding-box measure, because the hold capacitor went.
+- **Supply pushing with the reference loop.** The stretch row supply_pushing reads 0.852, 1.177, 1.032,
+  0.753 and 0.711 GHz/V at tt, ss_cold, ss_hot, ff_cold and ff_hot (pushing bench, extracted core, the
+  clean-clone CI run of 0bb8391), against 0.781, 1.041, 0.988, 0.652 and 0.653 GHz/V with the held gate
+  line and 27 reference units (the sign-off run of 03:24 UTC on 2026-12-26). It is now missed at
+  ss_hot as well as at ss_cold. The bench moves only the macro's supply (IBIAS and VTUNE come from the
+  bench supply), so the change is the macro's own; its cause was not analysed in this step.
 
 Crossings
 ---------

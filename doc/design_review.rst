@@ -291,9 +291,9 @@ Review of the drawn core
      - f steps 0.3 to 0.48% when the bypass opens.
      - Serious
      - In part. The step is the switches' released charge and, on the extracted core, 11 fF of bypass
-       wiring on pcoarse. Capacitor-side dummies sized on the extracted core bring it to -0.22 to +0.02% in
-       the whole circuit, above the 0.1% aimed at at some corners; tap dummies and a shield are the next
-       step.
+       wiring on pcoarse. Capacitor-side dummies sized on the extracted core bring it to -0.217 to +0.124%
+       in the whole circuit (wake bench, clean-clone CI run of 0bb8391), above the 0.1% aimed at at
+       ss_cold, ff_cold and ff_hot; tap dummies and a shield are the next step.
      - ``wake`` bench prints the step at every corner; ``bypass_step`` design bench; ``signoff/pending``.
 
 Review of the wake revision

@@ -49,57 +49,60 @@ The band search, the Python model, the logic flow and the datasheet come later.
 
 ## Results
 
-Every figure below was made by one `signoff run signoff/veecal.toml` of the sources on 2026-12-26
-(started 03:24 UTC, in the working tree), except the wake rows and the divide ratio, and the core row
-comes from `signoff run signoff/core.toml` run after it. That run missed two rows on bench faults, both
-mended after it (doc/design_notes.rst): the divide count lost an edge at ss_hot where the divider's delay
-is one ring period, and the long-sleep wake case at ff_hot started from a false operating point of the
-buffer's feedback. The divide ratio is that run's waveforms read again by the mended post script, and the
-wake rows come from `signoff sim signoff/veecal.toml wake` at each corner with the mended stimulus. The
-core (vtoi, band_dac and ring) is its extracted layout in every run; the buffer, prescaler and logic are
-schematic, so each whole-circuit figure is "extracted core, schematic output path". signoff judges every
-row against the specification's limit, and the full table is in `build/signoff/veecal/spec/table.md`
-after a run.
+Every figure below comes from one clean-clone CI run (`.ci/run`) of commit 0bb8391 on 2026-12-26,
+started 14:11 UTC, which ended on `SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the core; the
+commits after it change comments and documents only. The core (vtoi, band_dac and ring) is its
+extracted layout in every run of both configurations (the netlist that signoff simulates is
+`build/signoff/veecal/netlists/core.spice`, "extracted by Magic"); the buffer, the prescaler and the
+logic (synthesised onto kit cells) are schematic, so each whole-circuit figure is "extracted core,
+schematic output path". signoff's own table, `build/signoff/veecal/spec/table.md` after a run, labels
+every row of this configuration "on the schematic", because the configuration is of kind models, which
+does not say which cells are drawn. signoff judges every row against the specification's limit.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| band found by the trim search at 0.9 V | codes 4 to 59 (plan) | 29 | 57 | 49 | 13 | 6 | within the plan's range |
-| tuning_low, f at 0.6 V in the band (GHz) | at most 2.40 | 2.255 | 2.338 | 2.348 | 2.136 | 2.151 | met |
-| tuning_high, f at 1.2 V in the band (GHz) | at least 2.48 | 2.637 | 2.539 | 2.533 | 2.738 | 2.712 | met |
-| half-spans below and above 0.9 V (%) | each at least 5 (plan) | 8.0 / 7.6 | 4.3 / 3.9 | 4.1 / 3.5 | 12.8 / 11.8 | 12.1 / 10.8 | short at ss (plan) |
-| whole_in_window, f at the band (GHz) | 2.40 to 2.48 | 2.441 (band 29) | | | | | met |
-| active_power at the band (mW) | at most 2.2 | 1.494 | | | | | met |
-| free_running, band 32, 0.9 V (GHz) | reported | 2.504 | 2.053 | 2.203 | 2.946 | 3.098 | reported |
-| whole_divides, codes 0 and 63, tuning 0 and 1.8 V | at most 0.1% | 0 in 4 runs | 0 in 4 | 0 in 4 | 0 in 4 | 0 in 4 | met (exactly 16 in all 20) |
-| band_overlap, worst of 20 samples (%) | at least 50 | 91.98 | 90.48 | 90.88 | | | met |
-| wake_time, after 2 us of sleep (ns) | at most 100 | 96.7 | 115.9 | 71.0 | 84.5 | 81.9 | missed at ss_cold |
-| wake_time, after a long sleep | at most 100 | not settled | not settled | not settled | not settled | not settled | missed, see below |
+| wake_time from the parked state, code 0 (ns) | at most 100 | 44.1 | 57.6 | 56.9 | 40.0 | 45.5 | met |
+| wake_time, release 10 ns into a sleep (ns) | at most 100 | | 53.5 | | | 38.9 | met |
 | wake_code_held (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| powerdown_current (uA) | at most 2 | | | | | 0.058 | met |
-| supply_pushing at band 32 (GHz/V) | at most 1 (stretch) | 0.781 | 1.041 | 0.988 | 0.652 | 0.653 | stretch, missed at ss_cold |
-| core_tuning_high, core alone (GHz), band | at least 2.48 | 2.625 (26) | | 2.532 (45) | 2.749 (12) | | met (core run) |
+| f step when the bypass opens after a wake (%) | within 0.1 (plan) | -0.026 | +0.124 | +0.017 | -0.126 | -0.217 | missed at ss_cold, ff_cold, ff_hot (plan) |
+| every DIV_OUT period exactly 16 CLK_OUT periods, from (ns after release) | reported | 4.6 | 17.0 | 6.1 | 4.5 | 2.6 | reported |
+| peak supply current at release (mA) | reported | 7.05 | 4.89 | 5.19 | 8.15 | 7.98 | reported |
+| band found by the trim search at 0.9 V | codes 4 to 59 (plan) | 29 | 53 | 48 | 14 | 9 | within the plan's range |
+| tuning_low, f at 0.6 V in the band (GHz) | at most 2.40 | 2.241 | 2.334 | 2.338 | 2.126 | 2.164 | met |
+| tuning_high, f at 1.2 V in the band (GHz) | at least 2.48 | 2.624 | 2.536 | 2.522 | 2.731 | 2.722 | met |
+| half-spans below and above 0.9 V (%) | each at least 5 (plan) | 8.1 / 7.6 | 4.3 / 4.0 | 4.1 / 3.5 | 12.9 / 11.9 | 12.0 / 10.7 | short at ss (plan) |
+| whole_in_window, f at the band (GHz) | 2.40 to 2.48 | 2.435 (band 29) | | | | | met |
+| active_power at the band (mW) | at most 2.2 | 1.922 | | | | | met |
+| free_running, band 32, 0.9 V (GHz) | reported | 2.504 | 2.085 | 2.194 | 2.952 | 3.065 | reported |
+| whole_divides, codes 0 and 63, tuning 0 and 1.8 V | at most 0.1% | 0 in 4 runs | 0 in 4 | 0 in 4 | 0 in 4 | 0 in 4 | met (exactly 16 in all 20) |
+| band_overlap, worst of 20 samples (%) | at least 50 | 92.92 | 91.57 | 91.64 | | | met |
+| buffer_bias_stability, phase margin (deg) | at least 60 | 81.1 | 72.3 | 75.8 | 86.1 | 86.5 | met |
+| reference loop phase margin (deg) | not locked | 77.9 | 75.3 | 77.8 | 79.1 | 80.5 | reported (stability bench) |
+| powerdown_current (uA) | at most 2 | | | | | 0.073 | met |
+| supply_pushing at band 32 (GHz/V) | at most 1 (stretch) | 0.852 | 1.177 | 1.032 | 0.753 | 0.711 | stretch, missed at ss_cold and ss_hot |
+| core_tuning_high, core alone (GHz), band | at least 2.48 | 2.628 (27) | | 2.531 (45) | 2.736 (13) | | met (core run) |
 | logic_reset, unknown outputs | 0 | 0 | | | | | met (Icarus, RTL) |
 
-The core is clean in Magic and KLayout DRC and matched by netgen, 59,734 um², and the planted layout fault
-(a DAC unit's gate left off its line) is caught by LVS; that run (`signoff run signoff/core.toml`, after
-the macro's run) ended on SIGNOFF PASS. In the long-sleep wake case the filter bypass opens 140 to 150 ns
-after release, and f then stays 9.5% (tt), 39.6% (ss_cold), 23.9% (ss_hot), 3.5% (ff_cold) and 2.6%
-(ff_hot) low to the end of the run, because the filter holds the bias lines where they were.
+The core is clean in Magic and KLayout DRC and matched by netgen, 52,986 um², and the planted layout fault
+(a DAC unit's gate left off its line) is caught by LVS; that run (`signoff run signoff/core.toml`) ended
+on `SIGNOFF PASS`. The clean clone took 34 min 46 s and 223.2 CPU minutes (doc/ci.rst).
 
 Known misses, each listed in `signoff/pending`:
 
-- wake_time: the held DAC gate line leaks towards its equilibrium in a long sleep and recharges from
-  IBIAS alone after release. Two precharges were tried and taken out (doc/design_notes.rst). After 2 us
-  of sleep the ring is within 0.5% in 115.9 ns at ss_cold.
-- CI takes more than an hour on a clean clone, against a limit of 45 minutes (doc/ci.rst).
-- The plan's half-spans of 5% are short at ss, the ring's k at ss_hot is 0.47 against 0.7, and the fine
-  share and the DAC's DNL are over the plan's figures; these are the plan's own rows in `signoff/pending`.
+- The frequency steps when the filter bypass opens after a wake, by up to -0.217% at ff_hot against the
+  plan's 0.1% (bypass_step); the causes found so far are in doc/design_notes.rst.
+- The plan's half-spans of 5% are short at ss (half_span_ss), and the fine share and the DAC's DNL are
+  over the plan's figures (fine_share, dac_dnl).
+- The reference loop's phase margin is printed at every corner but is not a locked row yet
+  (reference_stability).
 
+The stretch row supply_pushing is missed at ss_cold and ss_hot; signoff prints it as a stretch miss.
 The rows of the band search, the model, the noise estimate and the logic flow are not built yet and stand
 in `signoff/pending`, which CI prints. The whole-circuit figures use the logic cells and load their band
 with BAND_LOAD; the search trials, tuning, overlap and pushing runs use the core and output path with the
 band code driven directly, and the search trials keep the filter bypass closed, as the search's settling
-wait does.
+wait does. The wake bench releases at code 0, where the masters carry the least current, so its final
+frequency (1.35 to 2.17 GHz) lies below the band.
 
 ## Use
 

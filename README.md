@@ -51,7 +51,8 @@ The band search, the Python model, the logic flow and the datasheet come later.
 
 Every figure below comes from one clean-clone CI run (`.ci/run`) of commit 0bb8391 on 2026-12-26,
 started 14:11 UTC, which ended on `SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the core; the
-commits after it change comments and documents only. The core (vtoi, band_dac and ring) is its
+commits after it change device comments, the reasons in `signoff/pending` and documents only (the core's
+GDS drawn from them differs from that run's only in its time stamps). The core (vtoi, band_dac and ring) is its
 extracted layout in every run of both configurations (the netlist that signoff simulates is
 `build/signoff/veecal/netlists/core.spice`, "extracted by Magic"); the buffer, the prescaler and the
 logic (synthesised onto kit cells) are schematic, so each whole-circuit figure is "extracted core,

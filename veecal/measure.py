@@ -92,23 +92,32 @@ def time_average(time, value, start, stop):
     return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(span)) / (stop - start))
 
 
-def divide_counts(time, fast, slow, level, tolerance=0.3):
-    """Periods of fast in each whole period of slow.
+def divided_cycles(time, fast, slow, level, start=None):
+    """Rising edges of slow after start, and the periods of fast in each whole period of slow.
 
     Each slow edge is placed on the cycle number of fast, interpolated between the fast edges around it,
     so the divider's delay drops out. Counted between the slow edges themselves, a delay close to a whole
     fast period reads one edge short or over wherever the ring changes speed and the delay drifts across
     a fast edge. Here that drift moves a period's count by a fraction only, and a lost or extra edge by a
-    whole cycle. A count further than tolerance from a whole number is refused.
+    whole cycle.
     """
     fast_edges = rising_crossings(time, fast, level)
     if fast_edges.size < 2:
         raise MeasureError("fewer than two edges on the fast signal")
     slow_edges = rising_crossings(time, slow, level)
-    slow_edges = slow_edges[(slow_edges >= fast_edges[0]) & (slow_edges <= fast_edges[-1])]
+    inside = (slow_edges >= fast_edges[0]) & (slow_edges <= fast_edges[-1])
+    if start is not None:
+        inside &= slow_edges > start
+    slow_edges = slow_edges[inside]
     if slow_edges.size < 2:
         raise MeasureError("fewer than two edges on the divided signal between edges of the fast one")
-    cycles = np.diff(np.interp(slow_edges, fast_edges, np.arange(fast_edges.size)))
+    return slow_edges, np.diff(np.interp(slow_edges, fast_edges, np.arange(fast_edges.size)))
+
+
+def divide_counts(time, fast, slow, level, tolerance=0.3):
+    """Periods of fast in each whole period of slow, as whole numbers (see divided_cycles). A count
+    further than tolerance from a whole number is refused."""
+    _, cycles = divided_cycles(time, fast, slow, level)
     counts = np.rint(cycles)
     fraction = np.abs(cycles - counts)
     if np.any(fraction > tolerance):

@@ -55,21 +55,11 @@ def falling_crossings(time, value, level):
 
 
 def divide_exact_from(time, fast, slow, level, start, ratio=RATIO, confirm_periods=4):
-    """Time after start from which every period of slow holds exactly ratio periods of fast.
-
-    Fast periods are counted as the interpolated cycle number of fast between two slow edges, so the
-    divider's own delay, which is the same at both ends of a period, drops out, and a lost or extra edge
-    reads as a whole cycle.
-    """
-    fast_edges = measure.rising_crossings(time, fast, level)
-    if fast_edges.size < 2:
-        raise measure.MeasureError("fewer than two edges on the fast signal")
-    slow_edges = measure.rising_crossings(time, slow, level)
-    slow_edges = slow_edges[(slow_edges > start) & (slow_edges >= fast_edges[0]) & (slow_edges <= fast_edges[-1])]
-    if slow_edges.size < confirm_periods + 1:
-        raise measure.MeasureError(f"{max(slow_edges.size - 1, 0)} divided periods after the release, "
-                                   f"{confirm_periods} needed")
-    cycles = np.diff(np.interp(slow_edges, fast_edges, np.arange(fast_edges.size)))
+    """Time after start from which every period of slow holds exactly ratio periods of fast, counted as
+    measure.divided_cycles counts them, so a lost or extra edge reads as a whole cycle."""
+    slow_edges, cycles = measure.divided_cycles(time, fast, slow, level, start)
+    if cycles.size < confirm_periods:
+        raise measure.MeasureError(f"{cycles.size} divided periods after the release, {confirm_periods} needed")
     wrong = np.nonzero(np.abs(cycles - ratio) >= 0.5)[0]
     if wrong.size and wrong[-1] >= cycles.size - confirm_periods:
         raise measure.NotSettled("the division is not exact at the end of the run")

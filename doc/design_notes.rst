@@ -267,8 +267,11 @@ current of one stage; k is the exponent in f ∝ I^k between the DAC currents of
        - 2.22
        - 73.3
 
-  The margin column is ``benches/design/reference_loop.sp`` on the schematic with the earlier half-size
-  bypass dummies; the sign-off stability bench prints the same figure on the extracted core. The wake
+  The margin column is the sign-off stability bench's stability.reference_pm_deg on the schematic core
+  (``signoff sim signoff/veecal.toml stability --corner NAME --schematic``, run on 2026-12-26 with the
+  present dummies), which a separate design deck, since removed, had read the same to 0.1 degree with
+  the earlier half-size dummies. On the extracted core the same bench reads 75.3 to 80.5 degrees
+  (README). The wake
   timeline (design bench ``wake_timeline``, schematic core, code 0, bypass held closed, operating point
   taken asleep) gives the time after release for each current and for f to come within 0.5% of its awake
   value, in ns:

@@ -16,14 +16,14 @@ FOLLOWER_FOOT_W = 4         # follower footer, nfet_01v8
 REF_FOOT_W = 16             # reference footer, nfet_01v8
 HEADER_W = 24               # master and copy headers, pfet_01v8_hvt
 FOOT = (24, 0.5)            # NMOS diode footer, w and l
-PARK_N = (0.42, 0.15)       # park switches to vss, nfet_01v8
-PARK_P = (0.84, 0.15)       # park switches to vdd, pfet_01v8_hvt
-BYPASS_N = (12, 0.15)
-BYPASS_P = (12, 0.35)
-DUMMY_N = {"p": 15, "n": 5}  # NMOS bypass dummies by line, w
-DUMMY_P = {"p": 6, "n": 6}   # PMOS bypass dummies by line, w
-TAP_N = (0.42, 0.15)
-TAP_P = (0.42, 0.35)
+PARK_N = (0.42, 0.15)       # park switches to vss, nfet_01v8, smallest: every path into the node is open in sleep
+PARK_P = (0.84, 0.15)       # park switches to vdd, pfet_01v8_hvt, twice PARK_N for the PMOS mobility, HVT to leak less awake
+BYPASS_N = (12, 0.15)       # pcoarse pole at code 0 under 8 ns at ss_hot (6.9 ns; 8 um gave 9.8 ns)
+BYPASS_P = (12, 0.35)       # with the NMOS where the lines sit 0.75 to 1.2 V, L the pfet_01v8_lvt minimum
+DUMMY_N = {"p": 15, "n": 5}  # NMOS bypass dummies by line, w, sized on the extracted core (design notes)
+DUMMY_P = {"p": 6, "n": 6}   # PMOS bypass dummies by line, w, sized on the extracted core (design notes)
+TAP_N = (0.42, 0.15)        # tap switches carry no DC current, smallest for the least released charge
+TAP_P = (0.42, 0.35)        # as TAP_N, L the pfet_01v8_lvt minimum
 FILTER_R_L = 1000           # res_high_po w=0.35, about 1 kOhm per um
 FILTER_R_PARTS = 4
 FILTER_CAP = 31.6           # side of the MIM square on each line, um
@@ -120,10 +120,12 @@ def netlist():
         "* PARK SWITCHES",
         "* Each diode node is parked at the rail from which its own diode pulls it back with full gate drive.",
         "* The bypass is closed in sleep, so the filter taps follow their master through the tap switches.",
-        mos("XMpark_master", "master", "sleep", "vss", "vss", "nfet_01v8", *PARK_N, "PMOS diode, so vss"),
+        mos("XMpark_master", "master", "sleep", "vss", "vss", "nfet_01v8", *PARK_N,
+            "PMOS diode, so vss; smallest, as its header is open in sleep"),
         mos("XMpark_pcoarse", "pcoarse", "sleep", "vss", "vss", "nfet_01v8", *PARK_N,
             "with the master, without waiting on the bypass"),
-        mos("XMpark_ndiode", "ndiode", "sleep_b", "vdd", "vdd", "pfet_01v8_hvt", *PARK_P, "NMOS diode, so vdd"),
+        mos("XMpark_ndiode", "ndiode", "sleep_b", "vdd", "vdd", "pfet_01v8_hvt", *PARK_P,
+            "NMOS diode, so vdd; twice the NMOS park for the mobility, HVT leaks less awake"),
         mos("XMpark_ncoarse", "ncoarse", "sleep_b", "vdd", "vdd", "pfet_01v8_hvt", *PARK_P,
             "with the NMOS diode"),
     ]
@@ -144,7 +146,8 @@ def netlist():
         lines += [
             mos(f"XMbypass_{side}n", node, "bypass", line, "vss", "nfet_01v8_lvt", *BYPASS_N,
                 "pcoarse's pole at code 0 6.9 ns at ss_hot, 8 um gave 9.8 ns" if side == "p" else ""),
-            mos(f"XMbypass_{side}p", node, "bypass_b", line, "vdd", "pfet_01v8_lvt", *BYPASS_P),
+            mos(f"XMbypass_{side}p", node, "bypass_b", line, "vdd", "pfet_01v8_lvt", *BYPASS_P,
+                "conducts where the NMOS's overdrive runs out near 1.2 V; L the LVT minimum" if side == "p" else ""),
         ]
         if side == "p":
             lines += ["* Dummies on the capacitor side take back the charge that the bypass switches release when",
@@ -152,7 +155,8 @@ def netlist():
                       "* pcoarse against 6 fF from bypass_b: with half-size dummies pcoarse fell 3.3 mV and f rose",
                       "* 1.2% as the bypass opened at ss_hot."]
         lines += [
-            mos(f"XMdummy_{side}n", line, "bypass_b", line, "vss", "nfet_01v8_lvt", DUMMY_N[side], BYPASS_N[1]),
+            mos(f"XMdummy_{side}n", line, "bypass_b", line, "vss", "nfet_01v8_lvt", DUMMY_N[side], BYPASS_N[1],
+                "wider on pcoarse, against the bypass wiring's 11 fF there" if side == "p" else ""),
             mos(f"XMdummy_{side}p", line, "bypass", line, "vdd", "pfet_01v8_lvt", DUMMY_P[side], BYPASS_P[1]),
         ]
         if side == "p":
@@ -161,7 +165,8 @@ def netlist():
         for index in range(1, FILTER_R_PARTS):
             tap = f"{side}filter{index}"
             lines += [
-                mos(f"XMtap_{side}{index}n", node, "bypass", tap, "vss", "nfet_01v8_lvt", *TAP_N),
+                mos(f"XMtap_{side}{index}n", node, "bypass", tap, "vss", "nfet_01v8_lvt", *TAP_N,
+                    "no DC current, so the smallest, for the least released charge" if index == 1 and side == "p" else ""),
                 mos(f"XMtap_{side}{index}p", node, "bypass_b", tap, "vdd", "pfet_01v8_lvt", *TAP_P),
             ]
         lines.append(mim(f"XC{side}", line, body_cap, FILTER_CAP)

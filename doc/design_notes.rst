@@ -271,8 +271,7 @@ current of one stage; k is the exponent in f ∝ I^k between the DAC currents of
   (``signoff sim signoff/veecal.toml stability --corner NAME --schematic``, run on 2026-12-26 with the
   present dummies), which a separate design deck, since removed, had read the same to 0.1 degree with
   the earlier half-size dummies. On the extracted core the same bench reads 75.3 to 80.5 degrees
-  (README). The wake
-  timeline (design bench ``wake_timeline``, schematic core, code 0, bypass held closed, operating point
+  (README). The wake timeline (design bench ``wake_timeline``, schematic core, code 0, bypass held closed, operating point
   taken asleep) gives the time after release for each current and for f to come within 0.5% of its awake
   value, in ns:
 
@@ -388,8 +387,7 @@ The search takes its first wait and the wait of each bit from these design-bench
   settled value (16-period averages, every later one within 0.1%) after 54.8 ns at tt, 75.6 ns at
   ss_cold, 67.2 ns at ss_hot, 30.9 ns at ff_cold and 30.9 ns at ff_hot. At ff the ring runs up to 44%
   (ff_hot) and 75% (ff_cold) fast in its first 10 ns, before the gate line has come up, and falls to
-  its value; at tt it starts 37% slow and overshoots
-  by 51% at 16 ns. The worst figure, 75.6 ns at ss_cold, makes the search's first wait 3 REF cycles
+  its value; at tt it starts 37% slow and overshoots by 51% at 16 ns. The worst figure, 75.6 ns at ss_cold, makes the search's first wait 3 REF cycles
   (93.75 ns). With the held gate line and the 27-unit reference the same bench read 165 to 227 ns.
 - **Code steps** (design bench ``dac_step``, ``signoff sim benches/design/dac.toml dac_step --corner
   NAME``): steps from code 32 (31 for the 32-code step) up by the step at 100 ns and back at 400 ns.

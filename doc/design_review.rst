@@ -261,7 +261,8 @@ Review of the drawn core
      - One wake case a corner from the parked state, divide runs that stop after four DIV_OUT periods,
        free-run on the core, one ngspice run per overlap sample with short windows, active power from the
        whole bench, shorter trial windows.
-     - Per-bench CPU table and the clean-clone time in ``doc/ci.rst``.
+     - Clean-clone CI run of 0bb8391: 34 min 46 s and 223.2 CPU minutes by ``/usr/bin/time``, with each
+       bench's summed ngspice run times, in ``doc/ci.rst``.
    * - X3
      - The buffer's self-biased first stage is a feedback loop with no stability row.
      - Serious
@@ -317,7 +318,9 @@ Review of the wake revision
    * - Y2
      - 180 CPU minutes cannot carry the locked whole-circuit rows.
      - Serious
-     - Budget of 240 CPU minutes for this step within the plan's 300, from a table of CPU time per bench.
+     - Budget of 240 CPU minutes for this step within the plan's 300. The clean clone took 223.2 CPU
+       minutes; signoff gives no CPU time per bench, so the table gives each bench's run times, an upper
+       bound.
      - ``doc/ci.rst``.
    * - Y3
      - A per-line budget of 0.1% in 50 ns cannot be met and does not imply the row.

@@ -10,8 +10,9 @@ ring's swing at every corner.
 
 Sleep holds no analog state. PD drives every bias node of band_dac to a rail, so the macro wakes from the
 same parked state after a sleep of any length. A PMOS follower, closed through the reference units on
-the IBIAS pin, pulls the DAC gate line back within about 45 ns, and the masters run at three times the
-ring's unit current so that every pole of the coarse chain stays under 8 ns at code 0.
+the IBIAS pin, pulls the DAC gate line back within 28 to 45 ns, and the masters run at three times a
+ring stage's coarse current so that every pole of the coarse chain stays under 8 ns at code 0 (design
+benches wake_timeline and dac_poles at the five corners, schematic; doc/design_notes.rst).
 
 Each ring stage runs from small reservoir capacitors on its starving nodes, which the starving devices
 refill at their own current, so the frequency follows the current at every corner. The core (vtoi,
@@ -97,7 +98,8 @@ Known misses, each listed in `signoff/pending`:
 - The reference loop's phase margin is printed at every corner but is not a locked row yet
   (reference_stability).
 
-The stretch row supply_pushing is missed at ss_cold and ss_hot; signoff prints it as a stretch miss.
+The stretch row supply_pushing is missed at ss_cold and ss_hot; signoff prints it as a stretch miss, and
+`signoff/pending` lists it (supply_pushing_stretch).
 The rows of the band search, the model, the noise estimate and the logic flow are not built yet and stand
 in `signoff/pending`, which CI prints. The whole-circuit figures use the logic cells and load their band
 with BAND_LOAD; the search trials, tuning, overlap and pushing runs use the core and output path with the

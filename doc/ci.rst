@@ -77,11 +77,14 @@ Time
 We aim at 240 CPU minutes or less for the whole run, so that a machine with two cores still finishes
 within CI's 120 minutes. The plan's limit is 300 CPU minutes, about 50 minutes on this 8-core machine.
 
-The clean-clone run of commit 0bb8391 on 2026-12-26, started at 14:11 UTC as ``clean=$(mktemp -d) &&
+The clean-clone run of commit f3591fd on 2026-12-26, started at 14:52 UTC as ``clean=$(mktemp -d) &&
 git clone -q . $clean/veecal && cd $clean/veecal && HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run``
-with no other run of ours on the machine, took 34 min 46 s of wall time and 223.2 CPU minutes
-(13,298.6 s user and 90.9 s system, by ``/usr/bin/time``), 6.4 cores busy on average, and exited 0.
-The clean-clone run of commit 30665a2 before the cuts took 1 h 11 min 37 s and 506 CPU minutes.
+with no other run of ours on the machine, took 33 min 45 s of wall time and 213.9 CPU minutes
+(12,750.8 s user and 84.4 s system, by ``/usr/bin/time``), 6.3 cores busy on average, and exited 0. The
+run of commit 0bb8391 before it, with the same circuits and decks and the measurement code before a
+refactor, took 34 min 46 s and 223.2 CPU
+minutes and printed the same figures. The clean-clone run of commit 30665a2 before the cuts took
+1 h 11 min 37 s and 506 CPU minutes.
 
 Per-bench time in that run
 --------------------------
@@ -90,8 +93,8 @@ signoff does not report CPU time per bench, and the runs were not timed one by o
 each bench, the sum over its ngspice runs of each run's wall time, read from the modification times of
 the files in its run folder (from the first file written to the last). Every ngspice run is one thread,
 so a run's wall time bounds its CPU time from above; where more runs than cores were active (the wake
-bench runs its two cases side by side) it overstates it. The sum of the table, 248.6 minutes, is
-therefore above the 223.2 CPU minutes that ``/usr/bin/time`` measured for the whole run, which also
+bench runs its two cases side by side) it overstates it. The sum of the table, 241.4 minutes, is
+therefore above the 213.9 CPU minutes that ``/usr/bin/time`` measured for the whole run, which also
 holds the unit tests, the logic benches, synthesis, the layout and the core's DRC, LVS and extraction.
 The "before" column is the clean-clone run of 30665a2, broken down as it was recorded then.
 
@@ -105,23 +108,23 @@ The "before" column is the clean-clone run of 30665a2, broken down as it was rec
      - Before (CPU min)
    * - wake
      - 7 (five parked cases, two interrupted)
-     - 106.8
-     - 19.2 (ff_cold, parked)
+     - 109.2
+     - 18.5 (ff_cold, parked)
      - about 225 (two cases a corner)
    * - divide
      - 20
-     - 56.0
-     - 4.2
+     - 50.5
+     - 4.4
      - 117
    * - overlap
      - 60
-     - 26.2
-     - 0.6
+     - 23.6
+     - 0.5
      - 140
    * - whole (trial search and whole circuit)
      - 7
-     - 20.0
-     - 16.6 (whole circuit at band 29)
+     - 20.3
+     - 15.9 (whole circuit at band 29)
      - not broken out
    * - power
      - removed
@@ -130,33 +133,33 @@ The "before" column is the clean-clone run of 30665a2, broken down as it was rec
      - 22
    * - tuning
      - 40
-     - 18.7
-     - 0.7
+     - 17.9
+     - 0.6
      - not broken out
    * - sleep
      - 1
-     - 6.3
-     - 6.3
+     - 6.6
+     - 6.6
      - not broken out
    * - core (``signoff/core.toml``)
      - 21
      - 5.7
-     - 0.3
+     - 0.4
      - not broken out
    * - freerun
      - 5
-     - 4.1
-     - 1.0
+     - 3.6
+     - 0.9
      - 67
    * - pushing
      - 5
-     - 4.1
-     - 0.9
+     - 3.4
+     - 0.8
      - not broken out
    * - stability
      - 5
-     - 0.6
-     - 0.3
+     - 0.5
+     - 0.2
      - not a bench then
    * - logic
      - 1 (Icarus)

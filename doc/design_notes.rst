@@ -501,7 +501,7 @@ script. It is clean in Magic and KLayout DRC and matched by netgen (``signoff ru
   bounding-box measure, because the hold capacitor went.
 - **Supply pushing with the reference loop.** The stretch row supply_pushing reads 0.852, 1.177, 1.032,
   0.753 and 0.711 GHz/V at tt, ss_cold, ss_hot, ff_cold and ff_hot (pushing bench, extracted core, the
-  clean-clone CI run of 0bb8391), against 0.781, 1.041, 0.988, 0.652 and 0.653 GHz/V with the held gate
+  clean-clone CI run of f3591fd), against 0.781, 1.041, 0.988, 0.652 and 0.653 GHz/V with the held gate
   line and 27 reference units (the sign-off run of 03:24 UTC on 2026-12-26). It is now missed at
   ss_hot as well as at ss_cold. The bench moves only the macro's supply (IBIAS and VTUNE come from the
   bench supply), so the change is the macro's own; its cause was not analysed in this step.

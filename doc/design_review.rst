@@ -261,7 +261,7 @@ Review of the drawn core
      - One wake case a corner from the parked state, divide runs that stop after four DIV_OUT periods,
        free-run on the core, one ngspice run per overlap sample with short windows, active power from the
        whole bench, shorter trial windows.
-     - Clean-clone CI run of 0bb8391: 34 min 46 s and 223.2 CPU minutes by ``/usr/bin/time``, with each
+     - Clean-clone CI run of f3591fd: 33 min 45 s and 213.9 CPU minutes by ``/usr/bin/time``, with each
        bench's summed ngspice run times, in ``doc/ci.rst``.
    * - X3
      - The buffer's self-biased first stage is a feedback loop with no stability row.
@@ -293,7 +293,7 @@ Review of the drawn core
      - Serious
      - In part. The step is the switches' released charge and, on the extracted core, 11 fF of bypass
        wiring on pcoarse. Capacitor-side dummies sized on the extracted core bring it to -0.217 to +0.124%
-       in the whole circuit (wake bench, clean-clone CI run of 0bb8391), above the 0.1% aimed at at
+       in the whole circuit (wake bench, clean-clone CI run of f3591fd), above the 0.1% aimed at at
        ss_cold, ff_cold and ff_hot; tap dummies and a shield are the next step.
      - ``wake`` bench prints the step at every corner; ``bypass_step`` design bench; ``signoff/pending``.
 
@@ -318,7 +318,7 @@ Review of the wake revision
    * - Y2
      - 180 CPU minutes cannot carry the locked whole-circuit rows.
      - Serious
-     - Budget of 240 CPU minutes for this step within the plan's 300. The clean clone took 223.2 CPU
+     - Budget of 240 CPU minutes for this step within the plan's 300. The clean clone took 213.9 CPU
        minutes; signoff gives no CPU time per bench, so the table gives each bench's run times, an upper
        bound.
      - ``doc/ci.rst``.

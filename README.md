@@ -50,10 +50,10 @@ The band search, the Python model, the logic flow and the datasheet come later.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`.ci/run`) of commit 0bb8391 on 2026-12-26,
-started 14:11 UTC, which ended on `SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the core; the
-commits after it change device comments, the reasons in `signoff/pending` and documents only (the core's
-GDS drawn from them differs from that run's only in its time stamps). The core (vtoi, band_dac and ring) is its
+Every figure below comes from one clean-clone CI run (`.ci/run`) of commit f3591fd on 2026-12-26,
+started 14:52 UTC, which ended on `SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the core; the
+commits after it change documents and the reasons in `signoff/pending` only. The run of 0bb8391 before
+it, with the same circuits and decks and the measurement code before a refactor, printed the same figures. The core (vtoi, band_dac and ring) is its
 extracted layout in every run of both configurations (the netlist that signoff simulates is
 `build/signoff/veecal/netlists/core.spice`, "extracted by Magic"); the buffer, the prescaler and the
 logic (synthesised onto kit cells) are schematic, so each whole-circuit figure is "extracted core,
@@ -87,7 +87,7 @@ does not say which cells are drawn. signoff judges every row against the specifi
 
 The core is clean in Magic and KLayout DRC and matched by netgen, 52,986 um², and the planted layout fault
 (a DAC unit's gate left off its line) is caught by LVS; that run (`signoff run signoff/core.toml`) ended
-on `SIGNOFF PASS`. The clean clone took 34 min 46 s and 223.2 CPU minutes (doc/ci.rst).
+on `SIGNOFF PASS`. The clean clone took 33 min 45 s and 213.9 CPU minutes (doc/ci.rst).
 
 Known misses, each listed in `signoff/pending`:
 

@@ -18,7 +18,7 @@ HEADER_W = 24               # master and copy headers, pfet_01v8_hvt
 FOOT = (24, 0.5)            # NMOS diode footer, w and l
 PARK_N = (0.42, 0.15)       # park switches to vss, nfet_01v8, smallest: every path into the node is open in sleep
 PARK_P = (0.84, 0.15)       # park switches to vdd, pfet_01v8_hvt, twice PARK_N for the PMOS mobility, HVT to leak less awake
-BYPASS_N = (12, 0.15)       # pcoarse pole at code 0 under 8 ns at ss_hot (6.9 ns; 8 um gave 9.8 ns)
+BYPASS_N = (12, 0.15)       # pcoarse pole at code 0 9.8 ns at ss_hot on 3 pF, set by the master more than by this switch
 BYPASS_P = (12, 0.35)       # with the NMOS where the lines sit 0.75 to 1.2 V, L the pfet_01v8_lvt minimum
 DUMMY_N = {"p": 15, "n": 5}  # NMOS bypass dummies by line, w, sized on the extracted core (design notes)
 DUMMY_P = {"p": 6, "n": 6}   # PMOS bypass dummies by line, w, sized on the extracted core (design notes)
@@ -26,7 +26,7 @@ TAP_N = (0.42, 0.15)        # tap switches carry no DC current, smallest for the
 TAP_P = (0.42, 0.35)        # as TAP_N, L the pfet_01v8_lvt minimum
 FILTER_R_L = 1000           # res_high_po w=0.35, about 1 kOhm per um
 FILTER_R_PARTS = 4
-FILTER_CAP = 31.6           # side of the MIM square on each line, um
+FILTER_CAP = 38.7           # side of the MIM square on each line, um
 GROUP_SWITCH_W = {0: 0.42, 1: 0.42, 2: 0.42, 3: 0.84, 4: 1.68, 5: 3.36}
 
 
@@ -141,11 +141,11 @@ def netlist():
             end = line if index == FILTER_R_PARTS - 1 else f"{side}filter{index + 1}"
             text = f"XR{side}{index} {start} {end} vss sky130_fd_pr__res_high_po w=0.35 l={FILTER_R_L}"
             if index == 0 and side == "p":
-                text += f"   $ {FILTER_R_PARTS} MOhm in all, 20 kHz with 2 pF"
+                text += f"   $ {FILTER_R_PARTS} MOhm in all, 13 kHz with 3 pF"
             lines.append(text)
         lines += [
             mos(f"XMbypass_{side}n", node, "bypass", line, "vss", "nfet_01v8_lvt", *BYPASS_N,
-                "pcoarse's pole at code 0 6.9 ns at ss_hot, 8 um gave 9.8 ns" if side == "p" else ""),
+                "pcoarse pole at code 0 9.8 ns at ss_hot on 3 pF, set by the master" if side == "p" else ""),
             mos(f"XMbypass_{side}p", node, "bypass_b", line, "vdd", "pfet_01v8_lvt", *BYPASS_P,
                 "conducts where the NMOS's overdrive runs out near 1.2 V; L the LVT minimum" if side == "p" else ""),
         ]
@@ -170,7 +170,7 @@ def netlist():
                 mos(f"XMtap_{side}{index}p", node, "bypass_b", tap, "vdd", "pfet_01v8_lvt", *TAP_P),
             ]
         lines.append(mim(f"XC{side}", line, body_cap, FILTER_CAP)
-                     + ("   $ 2 pF, half the first cut, with four times the resistance for the same noise"
+                     + ("   $ 3 pF, as the ladder is a long RC line at 1 MHz and its noise falls as 1/C^2, hardly with R"
                         if side == "p" else ""))
 
     lines.append(".ends")

@@ -455,6 +455,45 @@ The search takes its first wait and the wait of each bit from these design-bench
   (the same probe); a 10 ps step limit removed the outliers too, but shifted f by 0.3%. The table
   recorded before with the held gate line (75 to 227 ns) carried the same error.
 
+Phase noise
+-----------
+
+The noise bench (``python3 -m veecal.noise``) estimates the phase noise at 1 MHz from ``.noise`` of the
+core's schematic blocks at tt, code 29, 0.9 V, with the filter switched in. ngspice has no periodic noise
+analysis, so each current noise is turned into frequency noise through its path's df/dI,
+S_f = (df/dI)^2 S_I, and L(1 MHz) = 10 log10(S_f / (2 (1 MHz)^2)), summed over independent sources.
+The schematic runs at 2.75 GHz at code 29, where the extracted core runs at 2.44 GHz, so df/dI taken on
+the schematic reads about 1 dB high.
+
+The first estimate, with df/dI from the bench's own schematic runs, was -84.64 dBc/Hz against the
+specification's -86: ring devices -87.5 (the PMOS coarse starving devices' thermal noise at gm/I of about
+7.5/V, and the NMOS coarse starving devices' flicker), coarse chain -89.8 (99% the filter resistors), fine
+path -92.1 (the nfine diode's flicker and the fine PMOS masters). We made these attempts, each judged on the
+same bench (schematic, tt):
+
+- **Filter resistance.** 14 MOhm on pcoarse and 8 MOhm on ncoarse with the 2 pF capacitors read -84.89.
+  At 1 MHz the res_high_po ladder acts as a long RC line through its own capacitance to the substrate, so
+  its noise falls as 1/C^2 and hardly with R, and the longer ladder cost 0.09 mm^2.
+- **Filter capacitance.** 4 pF on both lines read -85.71 (coarse chain -95.4), and with 8 MOhm on pcoarse
+  and doubled bypass switches -85.75. The master's gm then sets pcoarse's bypassed pole at 12.8 ns at
+  ss_hot (design bench ``dac_poles``, schematic), and wake_time rose to 91.3 ns at ss_cold and 95.4 ns at
+  ss_hot (wake bench, extracted core), too little margin on a binding row.
+- **Fine path with more gate area.** The fine masters, their copy and the nfine diode at w=4 l=1 read
+  -79.13: the ring's fine units stayed at L 0.5, the mirror no longer matched them, the reservoir node sn
+  rose from 0.119 to 0.182 V and the NMOS coarse starving flicker took over. The ring's fine units would
+  have to change with them, which is a layout change.
+- **Longer coarse starving devices.** The ring's PMOS coarse starving devices, masters and copies at L 1
+  read -83.49. Their own noise fell by 3.4 dB, but sn rose to 0.146 V and the NMOS side's share with it.
+- **Carried: 3 pF on both lines.** -85.40 on the schematic (coarse chain -93.1), about -86.4 with df/dI at
+  the extracted core's 2.44 GHz. pcoarse's bypassed pole is 9.8 ns at ss_hot and 7.0 ns at ff_hot
+  (``dac_poles``, schematic), over the plan's 8 ns at ss_hot, and the wake bench on the extracted core
+  read 77.3 ns at ss_hot and 74.9 ns at ss_cold (69.5 ns for the interrupted sleep), with the bypass step
+  down to +0.097% at ss_cold and +0.006% at ss_hot. The core grew from 52,986 to 56,487 um^2 and is still
+  clean (``signoff run signoff/core.toml``, SIGNOFF PASS).
+
+The ring's own starving devices now dominate. Going further means more stage current, and so more power,
+rather than resizing.
+
 Layout
 ------
 

@@ -455,6 +455,38 @@ The search takes its first wait and the wait of each bit from these design-bench
   (the same probe); a 10 ps step limit removed the outliers too, but shifted f by 0.3%. The table
   recorded before with the held gate line (75 to 227 ns) carried the same error.
 
+Model
+-----
+
+The model (``veecal/model.py``) gives f(code, vtune) at one corner as f = F(I), with I = I_c(code) + w I_f(vtune).
+I is stage 3's PMOS starving current, read at operating points of the extracted core with the ring's
+output held low through 1 Ohm. One ngspice run takes all 64 codes at 0.9 V, a VTUNE sweep from 0 to 1.8 V
+at band 32, and core transients at the fit points. The base and the six group currents come from a least-
+squares fit over the 64 codes, with no binary weighting assumed. F is a cubic in ln I through codes 0, 16,
+32, 48 and 63 at 0.9 V, continued as the nearer end's power law, and w is fitted on code 32 at 0.6 and
+1.2 V with F held. The model bench compares it with core transients at (24, 0.9 V), (40, 0.9 V),
+(8, 0.6 V), (56, 1.2 V) and the model's own band.
+
+First runs of the model bench (``signoff sim signoff/veecal.toml model --corner NAME``, extracted core with
+the schematic buffer as load) read a worst error of 0.82, 0.82, 0.63, 1.27 and 0.88% at tt, ss_cold,
+ss_hot, ff_cold and ff_hot, always at code 8 and 0.6 V, where the model reads high. At 0.9 V the model
+agrees with the core within 0.032% at its own band, and picks the same bands as the trim search on core
+runs (29, 53, 48, 14 and 9).
+
+- **Group sum off at the carries.** Summing the base and each bit alone read code 63 1.6% off at tt,
+  because stage 3's source node rises with its current, and the model then read 0.29% low at code 28.
+  The stage current is now taken at all 64 codes, and the group fit's residual (1.1 to 2.7%, the probe's
+  compression, not the DAC's) is printed.
+- **Quadratic F.** A quadratic in ln I left 0.25% between fit codes. A cubic leaves 0.05%.
+- **Joint fit.** Fitting F and w together on every point pulled the 0.9 V curve by up to 0.3%, so F
+  comes from the 0.9 V points alone.
+- **Output load.** With the core-alone deck's load inverter, f read 1.6% above the core with its whole
+  output path (tt, codes 28 and 48), and the model picked band 28 where the trim search picks 29. The
+  model's deck now carries the schematic buffer with the CLK_OUT load, within 0.07% of the full path.
+- **Fine path off 0.9 V.** The ring's fine response is more concave than the operating-point probe's, so
+  the model reads high at low codes and 0.6 V. A quadratic term in the fine step would halve that; it is
+  not used, since the error is well within the 3% row.
+
 Phase noise
 -----------
 

@@ -1,15 +1,17 @@
 import argparse
 import math
+import os
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
-from veecal.benches import BENCHES, SimulationError, report, simulate
+from veecal import model
+from veecal.benches import BENCHES, SimulationError, environment, report, simulate
 from veecal.measure import MeasureError
 
 OFFSET = 1e6            # Hz
 STAGES = 3
 EDGES = 2 * STAGES
-CODE = 29               # the band that the search picks at tt
 VTUNE = 0.9
 VTUNE_STEP = 0.05       # V either side of the bias for df/dI_f
 CONSISTENCY = 1e-6      # relative power: generators against the analysis total
@@ -227,6 +229,19 @@ def estimate(stage_powers, edge_powers, drive_currents, bias, coarse_slope, fine
 
 # RUNS
 
+@contextmanager
+def schematic_blocks():
+    """The noise decks include the core's schematic blocks themselves, so they take no extracted cell."""
+    empty = Path(environment("SIGNOFF_DIR")) / "no_cells.spice"
+    empty.write_text("* none: the deck includes blocks/core.sp\n")
+    extracted = environment("SIGNOFF_NETLIST")
+    os.environ["SIGNOFF_NETLIST"] = str(empty)
+    try:
+        yield
+    finally:
+        os.environ["SIGNOFF_NETLIST"] = extracted
+
+
 def required(figures, names, run):
     missing = [name for name in names if name not in figures]
     if missing:
@@ -256,20 +271,34 @@ def held_noise(code, vtune, bias):
 
 
 def bench_noise(arguments):
-    code, vtune = arguments.code, arguments.vtune
-    if not 0 < code < 63:
-        raise MeasureError(f"code {code} has no neighbour on both sides")
+    vtune = arguments.vtune
     report("estimate from .noise at 1 MHz: ngspice has no periodic noise analysis, and its devices are "
            "silent in transient")
-    report("schematic blocks (blocks/core.sp), not the extracted core; df/dI from runs of the same schematic")
 
-    bias = running_point(code, vtune)
-    coarse_slope, coarse_conductance = slope(running_point(code - 1, vtune), running_point(code + 1, vtune))
-    fine_slope, fine_conductance = slope(running_point(code, vtune - VTUNE_STEP),
-                                         running_point(code, vtune + VTUNE_STEP))
+    # BAND AND FREQUENCY
+    # The band and its frequency come from the model on the extracted core. The schematic runs faster
+    # at the same current, so its df/dI is scaled by the frequency ratio, which keeps its k = (I/f) df/dI.
+    fitted = model.fit("model")
+    code = model.model_band(fitted).code if arguments.code is None else arguments.code
+    if not 0 < code < 63:
+        raise MeasureError(f"code {code} has no neighbour on both sides")
+    f_extracted = fitted.frequency(code, vtune)
+    report(f"band {code}: {f_extracted / 1e9:.5f} GHz by the model on the {model.core_netlist()}")
+    report("noise from the schematic blocks (blocks/core.sp); df/dI from runs of the same schematic, scaled")
+
+    with schematic_blocks():
+        bias = running_point(code, vtune)
+        coarse_slope, coarse_conductance = slope(running_point(code - 1, vtune), running_point(code + 1, vtune))
+        fine_slope, fine_conductance = slope(running_point(code, vtune - VTUNE_STEP),
+                                             running_point(code, vtune + VTUNE_STEP))
+        held, sides, edges = held_noise(code, vtune, bias)
     ring_conductance = (coarse_conductance + fine_conductance) / 2
+    f_schematic = bias["f_ghz"] * 1e9
+    scale = f_extracted / f_schematic
+    coarse_slope *= scale
+    fine_slope *= scale
+    bias = dict(bias, f_ghz=f_extracted / 1e9)
 
-    held, sides, edges = held_noise(code, vtune, bias)
     weight_p, weight_n = stage_weights(held["conductance_p_us"], held["conductance_n_us"], ring_conductance * 1e6)
     stage_powers = stage_noise(sides, weight_p, weight_n)
     filter_power = sum(power for instance, power in stage_powers.items() if instance.startswith(FILTER_RESISTORS))
@@ -282,6 +311,7 @@ def bench_noise(arguments):
 
     print(f"code = {code}")
     print(f"f_ghz = {bias['f_ghz']:.5f}")
+    print(f"f_schematic_ghz = {f_schematic / 1e9:.5f}")
     print(f"stage_current_ua = {bias['stage_current_ua']:.4f}")
     print(f"coarse_slope_mhz_per_ua = {coarse_slope * 1e-12:.4f}")
     print(f"fine_slope_mhz_per_ua = {fine_slope * 1e-12:.4f}")
@@ -300,12 +330,12 @@ def bench_noise(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase noise at 1 MHz, estimated from .noise")
-    parser.add_argument("--code", type=int, default=CODE)
+    parser.add_argument("--code", type=int, help="band code (default: the band that the model picks)")
     parser.add_argument("--vtune", type=float, default=VTUNE)
     arguments = parser.parse_args(argv)
     try:
         bench_noise(arguments)
-    except (SimulationError, MeasureError) as error:
+    except (SimulationError, MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -523,7 +523,11 @@ same bench (schematic, tt):
   down to +0.097% at ss_cold and +0.006% at ss_hot. The core grew from 52,986 to 56,487 um^2 and is still
   clean (``signoff run signoff/core.toml``, SIGNOFF PASS).
 
-The ring's own starving devices now dominate. Going further means more stage current, and so more power,
+With the band (29) and its frequency (2.4395 GHz) taken from the model on the extracted core, and the
+schematic's df/dI scaled by the ratio of the frequencies, the bench reads -86.45 dBc/Hz at tt
+(``signoff sim signoff/veecal.toml noise --corner tt``): ring devices -88.6, of which the starving
+devices -89.0, fine path -93.2, coarse chain -94.1. The row is met with 0.45 dB to spare, and the stretch
+row's -92 is missed. The ring's own starving devices now dominate. Going further means more stage current, and so more power,
 rather than resizing.
 
 Layout

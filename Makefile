@@ -2,11 +2,12 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/veecal.toml
 
-.PHONY: all whole sim tables layout unit-test test signoff clean
+.PHONY: all whole sim tables layout model-table unit-test test signoff clean
 
 all: logic-netlist
 
 include mk/logic.mk
+include mk/cosim.mk
 
 # MAIN JOB
 # Band search on the transistors at typical, then the whole circuit at the chosen band.
@@ -31,6 +32,12 @@ build/layout/core.gds: layout/core.py blocks/vtoi.sp blocks/band_dac.sp blocks/r
 build/blocks/band_dac.sp: blocks/band_dac.py
 	mkdir -p $(dir $@)
 	$(PYTHON) blocks/band_dac.py $@
+
+# The typical frequency table that the logic bench runs the search against, from the model fitted on
+# the extracted core; committed as tests/cases/model_tt.json.
+model-table: layout
+	signoff sim benches/design/model.toml model_table --corner tt --out build/model/run
+	cp build/model/model_tt.json tests/cases/model_tt.json
 
 # TESTS
 unit-test:

@@ -1,5 +1,6 @@
 veecal whole circuit divide ratio at one band and tuning voltage
 .param supply_step=0 ref_on=1 pd_at_start=0 t_sleep=1 t_wake=2
+.include blocks/veecal_logic_no_search.sp
 .include benches/whole_stimulus.sp
 .csparam supply_level = {vdd}
 

@@ -1,5 +1,6 @@
-veecal power-down current with REF running
+veecal power-down current with REF stopped and running
 .param code=32 vtune=0.9 supply_step=0 ref_on=1 pd_at_start=1 t_sleep=1 t_wake=2 rail_start=0.9 div_state=0
+.include blocks/veecal_logic.sp
 .include benches/whole_stimulus.sp
 
 * Switched rails and the divider's last state are forced at the start of sleep. The ring's rails carry
@@ -14,7 +15,13 @@ veecal power-down current with REF running
 
 .control
 set num_threads=1
+
+* REF STOPPED
+* The rail and divider states run with REF stopped, which lets the steps grow to 1 ns in sleep: with REF
+* running every edge of it sets the step of the whole logic, and the full logic's 330 cells made that run
+* five times as long. REF's own share is taken once below, where the gate on it is the only difference.
 let worst = -1
+alterparam ref_on = 0
 foreach start 0.3 0.9 1.5
 foreach state 0 1
 alterparam rail_start = $start
@@ -24,24 +31,33 @@ run
 meas tran idd_avg avg i(Vdd) from=2u to=3u
 meas tran ibias_avg avg i(Vibias) from=2u to=3u
 let case_ua = (ibias_avg - idd_avg) * 1e6
-echo "case rail $start divider $state: $&case_ua uA"
+echo "case rail $start divider $state, REF stopped: $&case_ua uA"
 if case_ua > worst
 let worst = case_ua
 end
 end
 end
+let stopped_ua = case_ua
+
+* REF RUNNING
+alterparam rail_start = 1.5
+alterparam div_state = 1
+alterparam ref_on = 1
+reset
+run
+meas tran idd_avg avg i(Vdd) from=2u to=3u
+meas tran ibias_avg avg i(Vibias) from=2u to=3u
 meas tran vbias find v(IBIAS) at=2.99u
+let running_ua = (ibias_avg - idd_avg) * 1e6
+echo "case rail 1.5 divider 1, REF running: $&running_ua uA"
+if running_ua > worst
+let worst = running_ua
+end
 let ibias_ua = ibias_avg * 1e6
 echo "idd_ua = $&worst"
 echo "ibias_ua = $&ibias_ua"
 echo "vbias_v = $&vbias"
-
-alterparam ref_on = 0
-reset
-run
-meas tran idd_stopped avg i(Vdd) from=2u to=3u
-meas tran ibias_stopped avg i(Vibias) from=2u to=3u
-let stopped_ua = (ibias_stopped - idd_stopped) * 1e6
 echo "idd_ref_stopped_ua = $&stopped_ua"
+echo "idd_ref_running_ua = $&running_ua"
 .endc
 .end

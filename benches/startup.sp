@@ -2,7 +2,7 @@ veecal start-up from a supply ramp with every capacitor empty
 .param vtune=0.9 t_ramp=200n
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include blocks/veecal.sp
-.include blocks/veecal_logic.sp
+.include blocks/veecal_logic_no_search.sp
 .include benches/harness.sp
 
 * SUPPLIES

@@ -1,5 +1,5 @@
 .include blocks/veecal.sp
-.include blocks/veecal_logic.sp
+.include blocks/veecal_logic_no_search.sp
 .include benches/harness.sp
 * The deck sets code, vtune and t_ref, and drives PD itself, before this file is read.
 

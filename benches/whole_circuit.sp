@@ -1,4 +1,5 @@
 veecal whole circuit at one band and tuning voltage
+.include blocks/veecal_logic_no_search.sp
 .include benches/whole_stimulus.sp
 
 .save v(CLK_OUT) v(DIV_OUT) v(VDD) i(Vdd)

@@ -1,8 +1,9 @@
 .include blocks/veecal.sp
-.include blocks/veecal_logic.sp
 .include benches/harness.sp
-* The deck sets code, vtune, supply_step, ref_on, pd_at_start, t_sleep and t_wake before
-* this file, because subcircuits take a parameter when they are expanded.
+* The deck includes its logic netlist and sets code, vtune, supply_step, ref_on, pd_at_start, t_sleep and
+* t_wake before this file, because subcircuits take a parameter when they are expanded. Decks that load
+* their band take the logic built without the search, which acts in none of their runs: its 290 cells
+* made a whole-circuit run about five times slower.
 
 * SUPPLIES
 Vdd VDD 0 {vdd + supply_step}

@@ -706,6 +706,39 @@ Logic
   that leaked during a long sleep would come back with the filter's 4 us time constant. PD now forces
   ``bypass`` high, so the held capacitors reconnect to the masters through the bypass path at release.
 
+Band search
+~~~~~~~~~~~
+
+The search follows the rules of ``veecal/search.py``: a successive approximation over the six bits, then
+the code above the result, the nearer count kept. Both candidates have already been counted by the
+trials unless every bit was dropped, so a search takes six windows, or seven with a window on code 0:
+203 REF cycles from the request (reset release, PD release or CAL) to DONE, or 235. Each edge of DIV_OUT
+has its own two synchroniser flops and counter (the rising-edge counter full, the falling-edge one
+modulo 4), and DIV_OUT is gated by the search's ``active``, so nothing in its domain toggles outside a
+search.
+
+- **Logic cells multiplied the whole circuit's simulation time.** The logic with the search is 334 cells
+  against the plan's about 100: two stored counts and their comparison for the nearer-code rule (about
+  100 cells), the sequencer (about 130), the edge counters (15 flops) and the result's muxes and latches
+  (about 60). A 40 ns whole-circuit run (tt, extracted core) took 927 CPU s with it, against 173 s with
+  the old 44-cell logic and 163 s with the logic built without the search, because ngspice's time
+  follows the transistor count and the kit cells outnumber the analog devices. ``make logic-netlist``
+  therefore also builds the logic with SEARCH = 0, and the whole-circuit decks that load their band with
+  BAND_LOAD, where the search never acts, include that netlist. The sleep bench keeps the whole logic
+  for its leakage.
+- **Sleep bench with the whole logic.** With REF running in every case the sleep bench took 38.7 CPU
+  minutes (``sleep.idd_ua`` 0.266 uA at ff_hot), five times as long as before. The rail and divider
+  cases now run with REF stopped, where the steps grow to 1 ns, and REF runs in one case, so its gate's
+  share is still measured.
+- **A BAND_LOAD held through reset would have left a search pending.** The old request flop cleared only
+  on BAND_LOAD's rising edge, and every whole-circuit stimulus raises BAND_LOAD before reset ends. The
+  reset half of the request is now a kit latch gated by BAND_LOAD, which clears it by level as reset
+  ends.
+- **A wrong window length passed the cocotb bench.** A 27-cycle window planted on a copy failed only two
+  cases, because each count matched the edges that the counters saw and the reference search ran on the
+  same counts. Each count is now also checked against the table's frequency over 28 cycles (within
+  one), and the same slip fails ten cases.
+
 Benches
 -------
 

@@ -12,6 +12,11 @@ def counter(frequency_of_code):
     return lambda code: search.window_count(frequency_of_code(code))
 
 
+def table_counter(counts, default=300):
+    """Counts from a table by code; codes not listed count as a fast ring."""
+    return lambda code: counts.get(code, default)
+
+
 def test_target_count():
     assert search.target_count() == pytest.approx(266.875)
     assert search.window_count(2.44e9) == 266
@@ -35,6 +40,57 @@ def test_search_every_code_reachable_both_ways():
         assert search.band_search(counter(ring)).code == wanted
 
 
+def test_search_trial_order():
+    # 266 keeps a bit and 267 drops it: 32 kept, 48 dropped, 40 dropped, 36 kept, 38 kept, 39 dropped.
+    counts = {32: 260, 48: 280, 40: 270, 36: 264, 38: 266, 39: 268}
+    result = search.band_search(table_counter(counts))
+    assert [code for code, _ in result.trials] == [32, 48, 40, 36, 38, 39]
+
+
+# The result and the code above it are both counted by the trials: 38 (266, 0.875 below the goal) against
+# 39, nearer at 267 and farther at 268. Ties go to the lower code.
+@pytest.mark.parametrize("upper_count, expected", [(267, 39), (268, 38)])
+def test_neighbour_nearer_code(upper_count, expected):
+    counts = {32: 260, 48: 280, 40: 270, 36: 264, 38: 266, 39: upper_count}
+    result = search.band_search(table_counter(counts))
+    assert result.code == expected
+    assert len(result.trials) == 6
+
+
+@pytest.mark.parametrize("lower_count, upper_count, expected", [(264, 269, 39), (265, 269, 38)])
+def test_neighbour_both_orders(lower_count, upper_count, expected):
+    # 38 kept at bit 1 and 39 dropped at bit 0: distances 2.875 or 1.875 below against 2.125 above.
+    counts = {32: 260, 48: 280, 40: 270, 36: 262, 38: lower_count, 39: upper_count}
+    assert search.band_search(table_counter(counts)).code == expected
+
+
+def test_neighbour_tie_goes_low():
+    # Equal counts on codes 0 and 1, both fast: equal distance, code 0 is kept.
+    counts = {code: 269 for code in (32, 16, 8, 4, 2, 1, 0)}
+    result = search.band_search(table_counter(counts))
+    assert result.code == 0
+    assert result.trials[-1] == (0, 269)
+
+
+@pytest.mark.parametrize("zero_count, expected, fault", [(266, 0, False), (265, 1, False), (268, 0, True),
+                                                        (267, 0, False)])
+def test_window_on_code_zero(zero_count, expected, fault):
+    # Every bit dropped: code 1 counts 268 (1.125 above), code 0 gets its own window.
+    counts = {32: 300, 16: 290, 8: 280, 4: 275, 2: 270, 1: 268, 0: zero_count}
+    result = search.band_search(table_counter(counts))
+    assert (result.code, result.fault) == (expected, fault)
+    assert [code for code, _ in result.trials] == [32, 16, 8, 4, 2, 1, 0]
+
+
+@pytest.mark.parametrize("top_count, fault", [(265, True), (266, False)])
+def test_fault_high_threshold(top_count, fault):
+    counts = {code: 200 for code in (32, 48, 56, 60, 62)}
+    counts[63] = top_count
+    result = search.band_search(table_counter(counts))
+    assert result.code == 63 and result.fault == fault
+    assert len(result.trials) == 6
+
+
 def test_search_slow_ring_faults_high():
     result = search.band_search(counter(linear_ring(1.0e9, 0.5)))
     assert result.code == 63 and result.fault
@@ -45,9 +101,18 @@ def test_search_fast_ring_faults_low():
     assert result.code == 0 and result.fault
 
 
-def test_search_dead_ring_faults():
-    result = search.band_search(lambda code: 0)
-    assert result.code == 63 and result.fault
+def test_search_dead_ring_keeps_code():
+    result = search.band_search(lambda code: 0, previous=40)
+    assert (result.code, result.fault) == (40, True)
+    assert result.trials == [(32, 0)]
+    assert search.band_search(lambda code: 0).code == search.RESET_CODE
+
+
+def test_ring_dying_mid_search():
+    counts = {32: 280, 16: 0}
+    result = search.band_search(table_counter(counts), previous=7)
+    assert (result.code, result.fault) == (7, True)
+    assert result.trials == [(32, 280), (16, 0)]
 
 
 def test_search_first_trial_is_msb():

@@ -1,4 +1,4 @@
-"""Band search rules: successive approximation over six bits, then one neighbour window."""
+"""Band search rules: successive approximation over six bits, then the nearer of the result and the code above."""
 
 import math
 from dataclasses import dataclass, field
@@ -8,6 +8,7 @@ WINDOW_CYCLES = 28
 DIVIDE = 16
 TARGET_HZ = 2.44e9
 BITS = 6
+RESET_CODE = 32
 
 
 def window_count(frequency_hz, ref_hz=REF_HZ, cycles=WINDOW_CYCLES, divide=DIVIDE):
@@ -21,6 +22,10 @@ def target_count(target_hz=TARGET_HZ):
     return 2.0 * target_hz / DIVIDE * WINDOW_CYCLES / REF_HZ
 
 
+class DeadRing(Exception):
+    """A window with no DIV_OUT edge, which ends the search."""
+
+
 @dataclass
 class SearchResult:
     code: int
@@ -28,32 +33,39 @@ class SearchResult:
     trials: list = field(default_factory=list)   # (code, count) in the order run
 
 
-def band_search(measure_count, target_hz=TARGET_HZ):
-    """Pick the code whose count is nearest the target's; measure_count(code) runs one window."""
+def band_search(measure_count, target_hz=TARGET_HZ, previous=RESET_CODE):
+    """Pick the code whose count is nearest the target's; measure_count(code) runs one window.
+
+    previous is the band register's code, which a dead ring leaves in place."""
     goal = target_count(target_hz)
     trials = []
 
     def run(code):
         count = measure_count(code)
         trials.append((code, count))
+        if count == 0:
+            raise DeadRing
         return count
 
-    # SUCCESSIVE APPROXIMATION
-    code = 0
-    for bit in reversed(range(BITS)):
-        trial = code | 1 << bit
-        if run(trial) <= goal:
-            code = trial
+    try:
+        # SUCCESSIVE APPROXIMATION
+        code = 0
+        for bit in reversed(range(BITS)):
+            trial = code | 1 << bit
+            if run(trial) <= goal:
+                code = trial
 
-    # NEIGHBOUR WINDOW
-    # The result and the code above it are compared; one of them is usually known from a trial already.
-    known = dict(trials)
-    candidates = [code] + ([code + 1] if code + 1 < 1 << BITS else [])
-    counts = {candidate: known[candidate] if candidate in known else run(candidate)
-              for candidate in candidates}
+        # NEIGHBOUR WINDOW
+        # The result and the code above it are compared. Both were counted by the trials, except code 0
+        # after every bit was dropped, which gets a window of its own.
+        known = dict(trials)
+        candidates = [code] + ([code + 1] if code + 1 < 1 << BITS else [])
+        counts = {candidate: known[candidate] if candidate in known else run(candidate)
+                  for candidate in candidates}
+    except DeadRing:
+        return SearchResult(code=previous, fault=True, trials=trials)
+
     code = min(candidates, key=lambda candidate: (abs(counts[candidate] - goal), candidate))
     count = counts[code]
-
-    # A dead ring counts zero and ends at code 63 below the target.
     fault = (code == (1 << BITS) - 1 and count < goal - 1) or (code == 0 and count > goal + 1)
     return SearchResult(code=code, fault=fault, trials=trials)

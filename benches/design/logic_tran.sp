@@ -1,5 +1,7 @@
 veecal_logic kit cells: reset, band load awake and in sleep, supply current
-.include "blocks/veecal_logic.sp"
+* The logic without its search, as the whole-circuit decks hold it: with the search, reset here would
+* start a search on a dead DIV_OUT. The sleep bench measures the whole logic's leakage.
+.include "blocks/veecal_logic_no_search.sp"
 
 Vdd vdd 0 {vdd}
 

@@ -23,7 +23,10 @@ module reset_tb;
     veecal_logic dut (.*);
 
     always #(REF_HALF) REF = !REF;
-    always #7.1 DIV_OUT = !DIV_OUT;
+
+    // DIV_OUT runs at 150 MHz, so the search that reset requests ends on code 63 with FAULT. It stops
+    // low in sleep, as the prescaler's clamp holds it.
+    always #3.3 DIV_OUT = !DIV_OUT && !PD;
 
     // OUTPUT CHECK
     task automatic check_known(input string label);
@@ -53,6 +56,9 @@ module reset_tb;
         repeat (20) @(posedge REF);
         #1 check_known("after reset, awake");
 
+        repeat (280) @(posedge REF);
+        #1 check_known("after the search that reset requests");
+
         PD = 1'b1;
         #20 check_known("asleep after reset");
 
@@ -65,6 +71,9 @@ module reset_tb;
         PD = 1'b0;
         repeat (20) @(posedge REF);
         #1 check_known("awake after reset in sleep");
+
+        repeat (280) @(posedge REF);
+        #1 check_known("after the search that reset in sleep requests");
 
         $display("reset_unknowns = %0d", unknown_outputs);
         $display("%0d passed, %0d failed", passed, failed);

@@ -17,9 +17,9 @@ veecal power-down current with REF stopped and running
 set num_threads=1
 
 * REF STOPPED
-* The rail and divider states run with REF stopped, which lets the steps grow to 1 ns in sleep: with REF
-* running every edge of it sets the step of the whole logic, and the full logic's 330 cells made that run
-* five times as long. REF's own share is taken once below, where the gate on it is the only difference.
+* The rail and divider states run with REF stopped and steps of up to 10 ns, since nothing switches in
+* them: with REF running and 1 ns steps every case of the whole logic's 334 cells took five CPU minutes.
+* REF's own share is taken once below, where the gate on it is the only difference.
 let worst = -1
 alterparam ref_on = 0
 foreach start 0.3 0.9 1.5
@@ -27,7 +27,7 @@ foreach state 0 1
 alterparam rail_start = $start
 alterparam div_state = $state
 reset
-run
+tran 10n 3u 0 10n
 meas tran idd_avg avg i(Vdd) from=2u to=3u
 meas tran ibias_avg avg i(Vibias) from=2u to=3u
 let case_ua = (ibias_avg - idd_avg) * 1e6

@@ -2,17 +2,19 @@ CI
 ==
 
 CI runs ``.ci/run`` in a fresh clone. It installs what is missing (make and patch from Debian, pytest,
-numpy and gdstk from PyPI), checks that ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout and signoff
-are on the machine, prints ``signoff/pending`` and runs ``make test``: the unit tests, the logic benches in
-Icarus on the RTL and on the synthesised netlist, a fresh build of the logic netlist and of band_dac.sp,
-the core's GDS from ``layout/core.py``, ``signoff run signoff/veecal.toml`` and
-``signoff run signoff/core.toml``.
+numpy, scipy, cocotb, matplotlib and gdstk from PyPI, at pinned versions), checks that ngspice, Yosys,
+Icarus Verilog, Magic, netgen, KLayout, OpenROAD, the OpenROAD flow scripts and signoff are on the machine,
+prints ``signoff/pending`` and runs ``make test``: the unit tests, the logic benches in Icarus on the RTL
+and on both synthesised netlists, a fresh build of the logic netlists and of band_dac.sp, the core's GDS
+from ``layout/core.py``, ``signoff run signoff/veecal.toml`` and ``signoff run signoff/core.toml``. The
+transistor-level search from power-up (``make cosim``) is not part of CI.
 
 What the sign-off run simulates
 -------------------------------
 
 Every ngspice run is one thread. The core is its extracted layout in every bench that holds it, and the
-buffer, prescaler and logic are schematic.
+buffer, prescaler and logic are schematic. The whole-circuit decks that load their band hold the logic
+built without the search (45 cells), and the sleep bench holds the whole logic (334 cells).
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +29,8 @@ buffer, prescaler and logic are schematic.
      - five corners
    * - sleep
      - powerdown_current
-     - whole circuit asleep for 3 us in each of six rail and divider states and once with REF stopped, in
-       one ngspice run
+     - whole circuit asleep for 3 us in each of six rail and divider states with REF stopped, and once with
+       REF running, in one ngspice run
      - ff_hot
    * - stability
      - buffer_bias_stability
@@ -61,9 +63,31 @@ buffer, prescaler and logic are schematic.
      - supply_pushing
      - core and output path at band 32 with the supply 50 mV up and down, 12 to 24 ns each, one ngspice run
      - five corners
+   * - calibration
+     - calibrated_error, search_cycles, search_bench
+     - the model's block runs (64 operating points, a VTUNE sweep and five core transients, extracted core
+       with the buffer as load), the cocotb cases of the search RTL in Icarus against the model's table,
+       then the whole circuit at the chosen band from 50 to 100 ns
+     - five corners
+   * - model
+     - model_agreement
+     - the model's block runs, then core transients at four points not used in the fit and at the model's
+       band, in one ngspice run
+     - five corners
+   * - noise
+     - phase_noise, phase_noise_stretch
+     - the model's block runs for the band and its frequency, five running points of the schematic core and
+       one .noise run at 1 MHz
+     - tt
    * - logic
-     - logic_reset
-     - Icarus run of the RTL
+     - logic_reset, logic_bench
+     - Icarus runs of the RTL: the reset test, the SystemVerilog bench and the cocotb cases against the
+       typical model table
+     - once
+   * - flow
+     - flow_setup, flow_hold, flow_violations
+     - the stock OpenROAD flow on the logic (sky130hd), then OpenSTA at the slow and fast cell corners with a
+       5% derate
      - once
    * - core (``signoff/core.toml``)
      - core_tuning_high

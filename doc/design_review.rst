@@ -24,10 +24,11 @@ First review
        straight into frequency (about -80 dBc/Hz at 1 MHz against -86).
      - Serious
      - Starving current split into a coarse part from the band DAC, filtered below 100 kHz and held in sleep,
-       and a fine part from vtoi with its own starving devices. The filter is 4 MOhm and 2 pF per line
-       (20 kHz).
-     - Pending: the noise bench (.noise of a biased stage with its coarse chain and of vtoi) comes with the
-       model.
+       and a fine part from vtoi with its own starving devices. The filter is 4 MOhm and 3 pF per line
+       (13 kHz), 3 pF chosen for the noise (design notes, Phase noise).
+     - ``noise`` bench at tt: .noise of a biased stage with its coarse chain and of vtoi with its VTUNE
+       source, through each path's df/dI; -86.45 dBc/Hz in the design run (schematic blocks, df/dI scaled
+       to the extracted core's frequency). Planted fault: the filter bypass switches on the wrong polarity.
    * - R2
      - The REF input cell and the clock gate switched at 32 MHz in sleep, about 1.2 uA at ff_hot.
      - Serious
@@ -52,7 +53,8 @@ First review
      - Model error and DNL had no room in the 1.5% search error budget.
      - Serious
      - Budget split into half a step with DNL, one count and 0.2% model error.
-     - Pending: the calibration bench comes with the band search and the model.
+     - ``calibration`` bench at every corner prints the model's and the whole circuit's frequency at the
+       chosen band and the model at its neighbours; ``model`` bench compares the model with core runs.
    * - R6
      - A pfet_01v8 master left the vtoi NMOS out of saturation at ss_cold, so the upper half-span collapsed.
      - Serious
@@ -67,17 +69,21 @@ First review
      - The count's hand-back to the REF domain made the search 262 cycles.
      - Moderate
      - 28-cycle windows and a 3-cycle hand-back, 239 cycles in all.
-     - Pending: the cocotb search bench comes with the band search.
+     - cocotb bench of the search RTL against the model at every corner (``calibration`` bench): start to
+       DONE in every outcome, eight DIV_OUT phases, both frequency extremes; 203 or 235 cycles.
    * - R9
      - A reset in sleep never started a search, and a CAL in sleep was lost.
      - Moderate
      - A search-pending flag set by reset and by CAL on its own edge, cleared by BAND_LOAD.
-     - Logic bench: reset in sleep, CAL in sleep, BAND_LOAD after reset, PD released at eight REF phases.
+     - Logic bench: reset in sleep, CAL in sleep, BAND_LOAD after reset, PD released at eight REF phases;
+       the cocotb cases repeat them with the search running against the model.
    * - R10
      - Every whole-circuit bench would have simulated a full search.
      - Serious
      - BAND_LOAD sets the band and DONE at once, in sleep too.
-     - Every whole-circuit bench loads its band with BAND_LOAD through the logic cells.
+     - Every whole-circuit bench loads its band with BAND_LOAD through the logic cells, held through the end
+       of reset; a kit latch clears the request by level then. The decks hold the logic built without the
+       search, which acts in none of their runs (design notes, Band search).
    * - R11
      - Overlap is least at ss_cold, where the mismatch run was not planned, and the worst transition moves
        with mismatch.
@@ -109,15 +115,18 @@ Second review
      - The band DAC range was sized between ss_cold and ff_hot, but slow silicon at 1.89 V and fast silicon
        at 1.71 V need more range.
      - Serious
-     - None yet.
-     - Pending: the crossing runs (ss at 1.89 V and -20 C, ff at 1.71 V and 85 C) belong to corner closure.
+     - The reservoir stage and the DAC's range put the band in reach with four codes to spare at every
+       crossing.
+     - Trim search at the eight crossings (design notes, Crossings): every band within the codes 9 to 53
+       that the five corners span, no FAULT.
    * - S3
      - After power-up in sleep the first search window opens before the bias has charged, so the MSB is
        decided on a dead ring.
      - Serious
      - Rule for the band search: after reset or PD release, the search waits for the bias to settle from
        empty capacitors before its first window.
-     - Pending: the band search.
+     - The search waits 3 REF cycles with the bypass closed before its first window; cocotb cases and
+       ``make cosim`` from power-up.
    * - S4
      - DONE left high from before sleep tells the synthesizer to close its loop while a requested search is
        still to run.
@@ -220,13 +229,14 @@ Review of the revised plan
      - Serious
      - Settling of every step size recorded, so each bit of the search can take its own wait.
      - ``dac_step`` design bench at the five corners (schematic); table in the design notes: every step
-       within 49.1 ns, two REF cycles. The cocotb search bench comes with the band search.
+       within 49.1 ns, two REF cycles. The search waits 2 cycles before bits 5 to 1 and 1 before bit 0 and
+       the neighbour; cocotb bench at every corner: 235 cycles at most.
    * - W3
      - The first window after power-up could count a ring whose bias was still charging.
      - Serious
      - The start-up time from empty capacitors is recorded for the search's first wait.
      - ``startup`` design bench at the five corners (schematic): 30.9 to 75.6 ns, a first wait of three
-       REF cycles. The d_cosim run comes with the band search.
+       REF cycles. ``make cosim``: the search from power-up on the transistors at tt (design notes).
    * - W4
      - The CI budget assumed every core busy.
      - Moderate

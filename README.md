@@ -19,7 +19,13 @@ refill at their own current, so the frequency follows the current at every corne
 band_dac and the ring, with the filter resistors and capacitors) is drawn as one cell by a gdstk script,
 is clean in Magic and KLayout DRC and in netgen LVS, and every row that holds it is simulated from its
 extracted netlist. The buffer, the prescaler and the logic (synthesised onto kit cells) stay schematic.
-The band search, the Python model, the logic flow and the datasheet come later.
+
+At start-up the logic searches the band: a successive approximation over the six bits and one window on
+the neighbour, each window counting both edges of DIV_OUT over 28 REF cycles, done within 235 REF cycles.
+A Python model of frequency (numpy and scipy), fitted at each corner on runs of the extracted core, runs
+the search RTL in Icarus under cocotb, and the whole circuit confirms the chosen band. The phase noise is
+estimated from `.noise` through each path's df/dI, and the logic goes through the stock OpenROAD flow.
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  IBIAS -> reference loop (PMOS follower, 9 units) -> band_dac (base + 63 units) -> coarse master -[RC filter, bypass]-> pcoarse, ncoarse -+
@@ -28,7 +34,7 @@ The band search, the Python model, the logic flow and the datasheet come later.
                                                ring: 3 stages, coarse and fine starving devices in parallel, reservoirs on sp and sn
                                                n3 -> AC-coupled buffer -> CLK_OUT (clamped low in sleep)
                                                                    +---> prescaler TSPC /16 -> DIV_OUT (clamped low in sleep)
- REF -> PD-forced gate -> logic: band latches, BAND_LOAD, pending flag, PD synchroniser, bypass count -> BAND, DONE, FAULT
+ REF -> PD-forced gate -> logic: band latches, BAND_LOAD, search request, band search, PD synchroniser, bypass count -> BAND, DONE, FAULT
  PD  -> kit buffers -> sleep, sleep_b (never through a flop); PD also forces bypass on and the DAC bits off
 ```
 
@@ -46,7 +52,7 @@ The band search, the Python model, the logic flow and the datasheet come later.
 | BAND_IN[5:0], BAND_LOAD | digital in | manual band; the band latches are transparent while BAND_LOAD is high |
 | CLK_OUT | digital out | VCO output |
 | DIV_OUT | digital out | CLK_OUT / 16 |
-| BAND[5:0], DONE, FAULT | digital out | band code, no search pending, search fault (tied low until the search exists) |
+| BAND[5:0], DONE, FAULT | digital out | band code, no search pending, the target outside codes 0 to 63 or a dead ring |
 
 ## Results
 
@@ -110,8 +116,9 @@ frequency (1.35 to 2.17 GHz) lies below the band.
 ## Use
 
 The project needs the sign-off tool `signoff` on the PATH, with ngspice, Yosys (with read_slang), Icarus
-Verilog, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, and the Python packages numpy and
-gdstk. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The whole macro is meant to
+Verilog, Verilator, Magic, netgen, KLayout, OpenROAD and the OpenROAD flow scripts (`$FLOW_HOME`), the
+sky130A kit under `$PDK_ROOT`, and the Python packages numpy, scipy, cocotb, matplotlib and gdstk
+(`.ci/run` installs the pinned versions). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The whole macro is meant to
 end on `SIGNOFF OPEN`, with every open item listed in `signoff/pending`, and the core's own run on
 `SIGNOFF PASS`.
 
@@ -125,10 +132,20 @@ cells, at the chosen band, and prints the frequency, power and band:
     make whole
 
 The tests are the project's unit tests, the logic benches in Icarus and the two sign-off runs, the whole
-macro (`signoff/veecal.toml`) and the drawn core alone with its DRC, LVS and planted layout fault
-(`signoff/core.toml`):
+macro (`signoff/veecal.toml`, with its planted circuit and logic faults) and the drawn core alone with its
+DRC, LVS and planted layout fault (`signoff/core.toml`):
 
     make test
+
+The band search on the transistors from power-up at typical, with the logic in Verilator through ngspice's
+d_cosim, takes about 1.5 CPU hours and is not part of CI:
+
+    make cosim
+
+`make model-table` renews the typical frequency table that the logic bench runs the search against
+(`tests/cases/model_tt.json`, generated from the model fitted on the extracted core), and
+`python3 tools/datasheet_plots.py build/signoff/veecal doc/datasheet` draws the datasheet's plots from a
+sign-off run.
 
 `make sim BENCH=wake CORNER=ff_hot` runs one bench at one corner while designing, and `make tables` sweeps
 the gm/ID and inverter delay tables that the sizes were taken from into `build/tables/`.
@@ -140,9 +157,10 @@ the gm/ID and inverter delay tables that the sizes were taken from into `build/t
 | blocks/ | one SPICE subcircuit a block, the core `core.sp`, the top level `veecal.sp` and the generated logic netlist |
 | layout/ | the gdstk script that draws the core and the script that makes its picture |
 | rtl/, syn/, mk/ | the logic in SystemVerilog, its Yosys script and SPICE writer, and its make rules |
+| flow/ | the OpenROAD flow configuration, constraints and timing script of the logic |
 | benches/ | the sign-off benches; `benches/design/` holds the block benches used while sizing, and the crossings |
-| veecal/ | measurement, band-search, post-script and command-bench code |
+| veecal/ | measurement, band search, model, noise estimate, flow and command-bench code |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tools/ | the gm/ID and delay table sweep |
-| tests/ | unit tests of the measurement code, the logic benches and the planted faults |
-| doc/ | design review, design notes, CI timing and the core layout picture |
+| tools/ | the gm/ID and delay table sweep and the datasheet's plot generator |
+| tests/ | unit tests, the logic benches (SystemVerilog and cocotb), test cases and the planted faults |
+| doc/ | datasheet and its plots, design review, design notes, CI timing and the core layout picture |

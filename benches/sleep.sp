@@ -18,7 +18,7 @@ set num_threads=1
 
 * REF STOPPED
 * The rail and divider states run with REF stopped and steps of up to 10 ns, since nothing switches in
-* them: with REF running and 1 ns steps every case of the whole logic's 334 cells took five CPU minutes.
+* them: with 1 ns steps each case took about five CPU minutes with the whole logic's 334 cells.
 * REF's own share is taken once below, where the gate on it is the only difference.
 let worst = -1
 alterparam ref_on = 0

@@ -21,6 +21,7 @@ set num_threads=1
 * them: with 1 ns steps each case took about five CPU minutes with the whole logic's 334 cells.
 * REF's own share is taken once below, where the gate on it is the only difference.
 let worst = -1
+let stopped_ua = 0
 alterparam ref_on = 0
 foreach start 0.3 0.9 1.5
 foreach state 0 1

@@ -739,6 +739,20 @@ search.
   same counts. Each count is now also checked against the table's frequency over 28 cycles (within
   one), and the same slip fails ten cases.
 
+Logic flow
+~~~~~~~~~~
+
+``python3 -m veecal.flow`` runs the kit's stock OpenROAD flow on the RTL (sky130hd, slang front end,
+CORNERS slow and fast with the ss_100C_1v60 and ff_n40C_1v95 libraries, both outside the macro's supply
+and temperature range on the safe side), then OpenSTA with one corner loaded at a time on the routed
+netlist and its parasitics, with a 5% derate. REF is timed at 31.25 ns and DIV_OUT at 3.3 ns, above the
+fastest ring (code 63 at 1.8 V tuning, ff_cold); BAND_LOAD and CAL clock the request's flops and are
+asynchronous to both, and no port path is timed, since every input crosses through a synchroniser or
+is static during a search. The design run (``signoff sim signoff/veecal.toml flow``) read a worst setup
+slack of 0.054 ns at the slow corner, on the rising-edge counter's increment in the DIV_OUT domain, a
+worst hold slack of 0.172 ns at the fast corner, and no routing violation. That path joins the slowest
+logic with the fastest ring, which no single die has.
+
 Benches
 -------
 

@@ -30,7 +30,7 @@ built without the search (45 cells), and the sleep bench holds the whole logic (
    * - sleep
      - powerdown_current
      - whole circuit asleep for 3 us in each of six rail and divider states with REF stopped, and once with
-       REF running, in one ngspice run
+       REF running, one ngspice run a case, side by side
      - ff_hot
    * - stability
      - buffer_bias_stability

@@ -728,8 +728,10 @@ search.
   for its leakage.
 - **Sleep bench with the whole logic.** With REF running in every case the sleep bench took 38.7 CPU
   minutes (``sleep.idd_ua`` 0.266 uA at ff_hot), five times as long as before. The rail and divider
-  cases now run with REF stopped, where the steps grow to 1 ns, and REF runs in one case, so its gate's
-  share is still measured.
+  cases now run with REF stopped and steps of up to 10 ns, REF runs in one case, so its gate's share is
+  still measured, and the seven cases run side by side, one ngspice run each. Even so, one run of the
+  bench as a single deck kept the sign-off run going 20 minutes after every other bench had ended, so
+  the cases were split.
 - **A BAND_LOAD held through reset would have left a search pending.** The old request flop cleared only
   on BAND_LOAD's rising edge, and every whole-circuit stimulus raises BAND_LOAD before reset ends. The
   reset half of the request is now a kit latch gated by BAND_LOAD, which clears it by level as reset
@@ -738,6 +740,23 @@ search.
   cases, because each count matched the edges that the counters saw and the reference search ran on the
   same counts. Each count is now also checked against the table's frequency over 28 cycles (within
   one), and the same slip fails ten cases.
+
+Search on the transistors from power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make cosim`` runs the search with the logic in Verilator through ngspice's d_cosim, built from the RTL
+and the kit's functional cell models, and the core (schematic), buffer and prescaler as transistors.
+Every switch line leaves the logic through a bridge with 100 ps edges into a kit buffer of the logic's
+own output strength, so the analog blocks see a real driver. The supply ramps over 200 ns with every
+capacitor empty and IBIAS flowing, and reset is released at its end with PD low and no BAND_LOAD. The
+Verilator model has no gate delays and is two-state, so it shows the sequence, not the logic's timing.
+
+The run of 2026-12-26 (commit 255ebd4's RTL, tt) chose band 19 without FAULT, with DONE at 6333.8 ns,
+6133.7 ns (196.3 REF periods) after reset release. The model fitted on the schematic core at tt
+(``signoff sim signoff/veecal.toml model --corner tt --schematic``) picks the same band, 19; the extracted
+core, which runs slower, takes band 29. The run took about 74 minutes on one thread beside other runs,
+about 0.65 CPU seconds per simulated ns when alone. The schematic core was used because the extracted
+one costs 2 to 3 CPU seconds per ns.
 
 Logic flow
 ~~~~~~~~~~

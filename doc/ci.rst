@@ -99,16 +99,16 @@ Time
 ----
 
 We aim at 240 CPU minutes or less for the whole run, so that a machine with two cores still finishes
-within CI's 120 minutes. The plan's limit is 300 CPU minutes, about 50 minutes on this 8-core machine.
+within CI's 120 minutes. The plan's limit is 300 CPU minutes, about 50 minutes on this 8-core machine,
+and the aim for this step was 45 minutes of wall time. The run below misses both.
 
-The clean-clone run of commit f3591fd on 2026-12-26, started at 14:52 UTC as ``clean=$(mktemp -d) &&
-git clone -q . $clean/veecal && cd $clean/veecal && HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run``
-with no other run of ours on the machine, took 33 min 45 s of wall time and 213.9 CPU minutes
-(12,750.8 s user and 84.4 s system, by ``/usr/bin/time``), 6.3 cores busy on average, and exited 0. The
-run of commit 0bb8391 before it, with the same circuits and decks and the measurement code before a
-refactor, took 34 min 46 s and 223.2 CPU
-minutes and printed the same figures. The clean-clone run of commit 30665a2 before the cuts took
-1 h 11 min 37 s and 506 CPU minutes.
+The clean-clone run of commit c5419da on 2026-12-26, started at 19:13 UTC as ``clean=$(mktemp -d) &&
+git clone -q . $clean/veecal && cd $clean/veecal && HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run``,
+took 53 min 0 s of wall time and 334.6 CPU minutes (19,897.2 s user and 180.3 s system, by
+``/usr/bin/time``) and exited 0, with ``SIGNOFF PASS`` for both configurations. signoff reported 2497 s
+for the rows and 567 s for the three planted faults of ``signoff/veecal.toml``, which run after the
+benches. No other run of ours was on the machine. The run of f3591fd before this step took 33 min 45 s
+and 213.9 CPU minutes.
 
 Per-bench time in that run
 --------------------------
@@ -116,11 +116,8 @@ Per-bench time in that run
 signoff does not report CPU time per bench, and the runs were not timed one by one. The table gives, for
 each bench, the sum over its ngspice runs of each run's wall time, read from the modification times of
 the files in its run folder (from the first file written to the last). Every ngspice run is one thread,
-so a run's wall time bounds its CPU time from above; where more runs than cores were active (the wake
-bench runs its two cases side by side) it overstates it. The sum of the table, 241.4 minutes, is
-therefore above the 213.9 CPU minutes that ``/usr/bin/time`` measured for the whole run, which also
-holds the unit tests, the logic benches, synthesis, the layout and the core's DRC, LVS and extraction.
-The "before" column is the clean-clone run of 30665a2, broken down as it was recorded then.
+so a run's wall time bounds its CPU time from above; where more runs than cores were active it
+overstates it. The faults' runs are not in the table. The "before" column is the run of f3591fd.
 
 .. list-table::
    :header-rows: 1
@@ -129,70 +126,77 @@ The "before" column is the clean-clone run of 30665a2, broken down as it was rec
      - ngspice runs
      - Sum of run times (min)
      - Longest run (min)
-     - Before (CPU min)
+     - Before (min)
    * - wake
-     - 7 (five parked cases, two interrupted)
+     - 7
+     - 94.2
+     - 16.7 (ff_cold, parked)
      - 109.2
-     - 18.5 (ff_cold, parked)
-     - about 225 (two cases a corner)
    * - divide
      - 20
+     - 48.7
+     - 3.7
      - 50.5
-     - 4.4
-     - 117
+   * - sleep
+     - 7
+     - 41.2
+     - 10.7 (REF running)
+     - 6.6 (one run, 44-cell logic)
+   * - calibration
+     - 10
+     - 40.2
+     - 7.0 (ff_cold, whole circuit at band 14)
+     - new
    * - overlap
      - 60
+     - 25.3
+     - 0.6
      - 23.6
-     - 0.5
-     - 140
-   * - whole (trial search and whole circuit)
-     - 7
-     - 20.3
-     - 15.9 (whole circuit at band 29)
-     - not broken out
-   * - power
-     - removed
-     - 0
-     -
-     - 22
    * - tuning
      - 40
+     - 21.8
+     - 0.8
      - 17.9
-     - 0.6
-     - not broken out
-   * - sleep
-     - 1
-     - 6.6
-     - 6.6
-     - not broken out
-   * - core (``signoff/core.toml``)
-     - 21
-     - 5.7
-     - 0.4
-     - not broken out
-   * - freerun
-     - 5
-     - 3.6
-     - 0.9
-     - 67
+   * - whole
+     - 7
+     - 18.7
+     - 15.4 (whole circuit at band 29)
+     - 20.3
+   * - model
+     - 10
+     - 14.4
+     - 2.3
+     - new
    * - pushing
      - 5
+     - 5.7
+     - 1.3
      - 3.4
-     - 0.8
-     - not broken out
+   * - freerun
+     - 5
+     - 3.8
+     - 1.0
+     - 3.6
+   * - noise
+     - 7
+     - 3.5
+     - 2.3 (the model's block runs)
+     - new
    * - stability
      - 5
-     - 0.5
+     - 0.6
      - 0.2
-     - not a bench then
-   * - logic
-     - 1 (Icarus)
-     - 0.0
-     - 0.0
-     - not broken out
+     - 0.5
 
-The wake bench is now the largest part: the whole circuit costs about 3 CPU seconds per simulated ns,
-and each parked case runs 300 ns.
+The flow bench (one stock OpenROAD run, about 1 minute on two threads), the logic bench (Icarus, under a
+minute) and the core's run (``signoff/core.toml``) hold no ngspice run in this table.
+
+The logic with the search is the main new cost. Its 334 cells made the sleep bench six times as long, and
+the sleep row's planted fault repeats that bench after the others. The calibration bench's whole-circuit
+run and the model's block runs, which the calibration, model and noise benches each make for
+themselves, are the rest. The next cuts are a smaller search logic, a planted circuit fault on a shorter
+bench, and shorter whole-circuit windows in the calibration bench; they are listed in
+``signoff/pending`` (ci_time).
 
 Where the time went and how the benches were cut
 ------------------------------------------------

@@ -729,9 +729,9 @@ search.
 - **Sleep bench with the whole logic.** With REF running in every case the sleep bench took 38.7 CPU
   minutes (``sleep.idd_ua`` 0.266 uA at ff_hot), five times as long as before. The rail and divider
   cases now run with REF stopped and steps of up to 10 ns, REF runs in one case, so its gate's share is
-  still measured, and the seven cases run side by side, one ngspice run each. Even so, one run of the
-  bench as a single deck kept the sign-off run going 20 minutes after every other bench had ended, so
-  the cases were split.
+  still measured, and the seven cases run side by side, one ngspice run each. As a single deck the bench
+  started last in a clean-clone sign-off run, 34 minutes in, and was still running alone ten minutes
+  later, so the cases were split.
 - **A BAND_LOAD held through reset would have left a search pending.** The old request flop cleared only
   on BAND_LOAD's rising edge, and every whole-circuit stimulus raises BAND_LOAD before reset ends. The
   reset half of the request is now a kit latch gated by BAND_LOAD, which clears it by level as reset

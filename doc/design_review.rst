@@ -328,9 +328,10 @@ Review of the wake revision
    * - Y2
      - 180 CPU minutes cannot carry the locked whole-circuit rows.
      - Serious
-     - Budget of 240 CPU minutes for this step within the plan's 300. The clean clone took 213.9 CPU
-       minutes; signoff gives no CPU time per bench, so the table gives each bench's run times, an upper
-       bound.
+     - Budget of 240 CPU minutes for the wake step within the plan's 300. That step's clean clone took
+       213.9 CPU minutes. With the search, model, noise and flow the clean clone took 334.6 CPU minutes
+       and 53 minutes, over the plan (``signoff/pending``, ci_time); signoff gives no CPU time per bench,
+       so the table gives each bench's run times, an upper bound.
      - ``doc/ci.rst``.
    * - Y3
      - A per-line budget of 0.1% in 50 ns cannot be met and does not imply the row.

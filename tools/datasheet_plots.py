@@ -53,8 +53,8 @@ def tuning(run, out):
         points = figures(run / "spec/tuning" / corner)
         axes.plot((0.6, 0.9, 1.2), [points[f"f_{end}_ghz"] for end in ("low", "mid", "high")], "o",
                   color=colour, markersize=4)
-    axes.axhspan(2.40, 2.48, color="0.85", zorder=0)
     axes.axvspan(0.6, 1.2, color="0.95", zorder=0)
+    axes.axhspan(2.40, 2.48, color="0.8", zorder=0.5)
     axes.set_xlabel("VTUNE (V)")
     axes.set_ylabel("f (GHz)")
     axes.set_title("Chosen band (solid) and neighbours (dotted): model;\npoints: extracted core", fontsize=9)
@@ -110,7 +110,7 @@ def noise(run, out):
     levels = [values[name] for name in paths.values()]
     axes.barh(list(paths), [level + 110 for level in levels], left=-110)
     for row, level in enumerate(levels):
-        axes.text(level + 0.5, row, f"{level:.1f}", va="center", fontsize=8)
+        axes.text(level + 0.5, row, f"{level:.2f}", va="center", fontsize=8)
     axes.axvline(-86, color="k", linewidth=0.8)
     axes.axvline(-92, color="k", linewidth=0.8, linestyle=":")
     axes.set_xlim(-110, -70)

@@ -11,8 +11,9 @@ ring's swing at every corner.
 Sleep holds no analog state. PD drives every bias node of band_dac to a rail, so the macro wakes from the
 same parked state after a sleep of any length. A PMOS follower, closed through the reference units on
 the IBIAS pin, pulls the DAC gate line back within 28 to 45 ns, and the masters run at three times a
-ring stage's coarse current so that every pole of the coarse chain stays under 8 ns at code 0 (design
-benches wake_timeline and dac_poles at the five corners, schematic; doc/design_notes.rst).
+ring stage's coarse current so that the poles of the coarse chain stay under 8 ns at code 0 with 2 pF
+filter capacitors (design benches wake_timeline and dac_poles at the five corners, schematic;
+doc/design_notes.rst). The 3 pF capacitors that the phase noise needed put pcoarse's at 9.8 ns at ss_hot.
 
 Each ring stage runs from small reservoir capacitors on its starving nodes, which the starving devices
 refill at their own current, so the frequency follows the current at every corner. The core (vtoi,
@@ -56,62 +57,77 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`.ci/run`) of commit f3591fd on 2026-12-26,
-started 14:52 UTC, which ended on `SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the core; the
-commits after it change documents and the reasons in `signoff/pending` only. The run of 0bb8391 before
-it, with the same circuits and decks and the measurement code before a refactor, printed the same figures. The core (vtoi, band_dac and ring) is its
-extracted layout in every run of both configurations (the netlist that signoff simulates is
-`build/signoff/veecal/netlists/core.spice`, "extracted by Magic"); the buffer, the prescaler and the
-logic (synthesised onto kit cells) are schematic, so each whole-circuit figure is "extracted core,
-schematic output path". signoff's own table, `build/signoff/veecal/spec/table.md` after a run, labels
-every row of this configuration "on the schematic", because the configuration is of kind models, which
-does not say which cells are drawn. signoff judges every row against the specification's limit.
+Every figure below comes from one clean-clone CI run (`.ci/run`) of commit c5419da on 2026-12-26,
+started 19:13 UTC, which ended on `SIGNOFF PASS` for the macro and for the core; the commits after it
+change documents, plots and the reasons in `signoff/pending` only. The core (vtoi, band_dac and ring) is
+its extracted layout in every run that holds it (`build/signoff/veecal/netlists/core.spice`, "extracted
+by Magic"), and the buffer, the prescaler and the logic (synthesised onto kit cells) are schematic, so
+each whole-circuit figure is "extracted core, schematic output path". The calibration, model and noise
+figures come from the model, fitted at each corner on runs of the extracted core (the noise estimate from
+`.noise` of the schematic blocks, with df/dI scaled to the extracted core's frequency). signoff's own
+table labels every row of this configuration "on the schematic", because the configuration is of kind
+models, which does not say which cells are drawn. signoff judges every row against the specification's
+limit.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| wake_time from the parked state, code 0 (ns) | at most 100 | 44.1 | 57.6 | 56.9 | 40.0 | 45.5 | met |
-| wake_time, release 10 ns into a sleep (ns) | at most 100 | | 53.5 | | | 38.9 | met |
+| wake_time from the parked state, code 0 (ns) | at most 100 | 61.7 | 74.2 | 77.3 | 56.1 | 60.1 | met |
+| wake_time, release 10 ns into a sleep (ns) | at most 100 | | 69.5 | | | 56.0 | met |
 | wake_code_held (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| f step when the bypass opens after a wake (%) | within 0.1 (plan) | -0.026 | +0.124 | +0.017 | -0.126 | -0.217 | missed at ss_cold, ff_cold, ff_hot (plan) |
-| every DIV_OUT period exactly 16 CLK_OUT periods, from (ns after release) | reported | 4.6 | 17.0 | 6.1 | 4.5 | 2.6 | reported |
-| peak supply current at release (mA) | reported | 7.05 | 4.89 | 5.19 | 8.15 | 7.98 | reported |
-| band found by the trim search at 0.9 V | codes 4 to 59 (plan) | 29 | 53 | 48 | 14 | 9 | within the plan's range |
-| tuning_low, f at 0.6 V in the band (GHz) | at most 2.40 | 2.241 | 2.334 | 2.338 | 2.126 | 2.164 | met |
-| tuning_high, f at 1.2 V in the band (GHz) | at least 2.48 | 2.624 | 2.536 | 2.522 | 2.731 | 2.722 | met |
-| half-spans below and above 0.9 V (%) | each at least 5 (plan) | 8.1 / 7.6 | 4.3 / 4.0 | 4.1 / 3.5 | 12.9 / 11.9 | 12.0 / 10.7 | short at ss (plan) |
+| f step when the bypass opens after a wake (%) | within 0.1 (plan) | -0.002 | +0.090 | +0.011 | -0.092 | -0.139 | missed at ff_hot (plan) |
+| calibrated_error, whole circuit at the searched band (%) | at most 1.5 | 0.167 | 0.058 | 0.165 | 0.025 | 0.594 | met |
+| band that the search RTL picks against the model | | 29 | 53 | 48 | 14 | 8 | |
+| search_cycles, start to DONE (REF cycles) | at most 256 | 235 | 235 | 235 | 235 | 235 | met |
+| search_bench, cocotb failures | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| model_agreement (%) | at most 3 | 0.85 | 0.80 | 0.62 | 1.27 | 0.88 | met |
+| tuning_low, f at 0.6 V in the band (GHz) | at most 2.40 | 2.241 | 2.335 | 2.339 | 2.127 | 2.131 | met |
+| tuning_high, f at 1.2 V in the band (GHz) | at least 2.48 | 2.624 | 2.536 | 2.523 | 2.732 | 2.697 | met |
+| half-spans below and above 0.9 V (%) | each at least 5 (plan) | 8.1 / 7.6 | 4.3 / 4.0 | 4.1 / 3.5 | 12.9 / 11.9 | 12.3 / 11.0 | short at ss (plan) |
 | whole_in_window, f at the band (GHz) | 2.40 to 2.48 | 2.435 (band 29) | | | | | met |
 | active_power at the band (mW) | at most 2.2 | 1.922 | | | | | met |
 | free_running, band 32, 0.9 V (GHz) | reported | 2.504 | 2.085 | 2.194 | 2.952 | 3.065 | reported |
-| whole_divides, codes 0 and 63, tuning 0 and 1.8 V | at most 0.1% | 0 in 4 runs | 0 in 4 | 0 in 4 | 0 in 4 | 0 in 4 | met (exactly 16 in all 20) |
-| band_overlap, worst of 20 samples (%) | at least 50 | 92.92 | 91.57 | 91.64 | | | met |
+| whole_divides, codes 0 and 63, tuning 0 and 1.8 V | at most 0.1% | 0 in 4 runs | 0 in 4 | 0 in 4 | 0 in 4 | 0 in 4 | met |
+| band_overlap, worst of 20 samples (%) | at least 50 | 93.56 | 92.21 | 92.10 | | | met |
 | buffer_bias_stability, phase margin (deg) | at least 60 | 81.1 | 72.3 | 75.8 | 86.1 | 86.5 | met |
-| reference loop phase margin (deg) | not locked | 77.9 | 75.3 | 77.8 | 79.1 | 80.5 | reported (stability bench) |
-| powerdown_current (uA) | at most 2 | | | | | 0.073 | met |
-| supply_pushing at band 32 (GHz/V) | at most 1 (stretch) | 0.852 | 1.177 | 1.032 | 0.753 | 0.711 | stretch, missed at ss_cold and ss_hot |
-| core_tuning_high, core alone (GHz), band | at least 2.48 | 2.628 (27) | | 2.531 (45) | 2.736 (13) | | met (core run) |
+| reference loop phase margin (deg) | not locked | 78.0 | 75.3 | 77.9 | 79.2 | 80.5 | reported (stability bench) |
+| powerdown_current (uA) | at most 2 | | | | | 0.266 | met |
+| phase_noise at 1 MHz (dBc/Hz, model estimate) | at most -86 | -86.45 | | | | | met |
+| phase_noise_stretch (dBc/Hz) | at most -92 (stretch) | -86.45 | | | | | stretch, missed |
+| supply_pushing at band 32 (GHz/V) | at most 1 (stretch) | 0.852 | 1.178 | 1.031 | 0.755 | 0.712 | stretch, missed at ss_cold and ss_hot |
+| core_tuning_high, core alone (GHz) | at least 2.48 | 2.628 | | 2.531 | 2.736 | | met (core run) |
 | logic_reset, unknown outputs | 0 | 0 | | | | | met (Icarus, RTL) |
+| logic_bench, failures | 0 | 0 | | | | | met (Icarus, RTL, typical model table) |
+| flow_setup, flow_hold: worst slack (ns) | at least 0 | 0.054 / 0.172 | | | | | met (slow and fast cell corners, 5% derate) |
+| flow_violations | 0 | 0 | | | | | met |
 
-The core is clean in Magic and KLayout DRC and matched by netgen, 52,986 um², and the planted layout fault
-(a DAC unit's gate left off its line) is caught by LVS; that run (`signoff run signoff/core.toml`) ended
-on `SIGNOFF PASS`. The clean clone took 33 min 45 s and 213.9 CPU minutes (doc/ci.rst).
+The core is clean in Magic and KLayout DRC and matched by netgen, 56,487 um², and its planted layout
+fault is caught by LVS. The three planted faults of the macro (a buffer feedback switch on the wrong
+sleep line, the coarse filter's bypass switches on the wrong polarity, the search's neighbour window
+comparing the wrong way) are caught by powerdown_current, phase_noise and logic_bench. The clean clone
+took 53 min 0 s and 334.6 CPU minutes (doc/ci.rst). The band search on the transistors from power-up at
+typical (`make cosim`, schematic core, logic in Verilator) chose band 19 without FAULT, the band that the
+model fitted on the schematic core picks, with DONE at 6333.8 ns (doc/design_notes.rst).
 
 Known misses, each listed in `signoff/pending`:
 
-- The frequency steps when the filter bypass opens after a wake, by up to -0.217% at ff_hot against the
-  plan's 0.1% (bypass_step); the causes found so far are in doc/design_notes.rst.
+- CI took 53 minutes and 334.6 CPU minutes, over the aim of 45 minutes and the plan's 300 CPU minutes
+  (ci_time).
+- The logic with the search is 334 cells against the plan's about 100 (logic_cells).
+- The frequency steps by -0.139% at ff_hot when the filter bypass opens after a wake, against the plan's
+  0.1% (bypass_step), and pcoarse's bypassed pole is 9.8 ns at ss_hot against the plan's 8 ns with the
+  3 pF filter capacitors that the noise needed (pcoarse_pole).
 - The plan's half-spans of 5% are short at ss (half_span_ss), and the fine share and the DAC's DNL are
   over the plan's figures (fine_share, dac_dnl).
-- The reference loop's phase margin is printed at every corner but is not a locked row yet
+- The reference loop's phase margin is printed at every corner but is not a locked row
   (reference_stability).
 
-The stretch row supply_pushing is missed at ss_cold and ss_hot; signoff prints it as a stretch miss, and
-`signoff/pending` lists it (supply_pushing_stretch).
-The rows of the band search, the model, the noise estimate and the logic flow are not built yet and stand
-in `signoff/pending`, which CI prints. The whole-circuit figures use the logic cells and load their band
-with BAND_LOAD; the search trials, tuning, overlap and pushing runs use the core and output path with the
-band code driven directly, and the search trials keep the filter bypass closed, as the search's settling
-wait does. The wake bench releases at code 0, where the masters carry the least current, so its final
-frequency (1.35 to 2.17 GHz) lies below the band.
+The stretch rows supply_pushing and phase_noise_stretch are missed; signoff prints them as stretch
+misses, and `signoff/pending` lists them. The whole-circuit figures use the logic cells built without
+the search and load their band with BAND_LOAD; the sleep bench holds the whole logic. The search trials,
+tuning, overlap and pushing runs use the core and output path with the band code driven directly, and
+the search trials and the calibration bench's whole-circuit window keep the filter bypass closed, as the
+search's own windows do. The wake bench releases at code 0, where the masters carry the least current,
+so its final frequency lies below the band.
 
 ## Use
 

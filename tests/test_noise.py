@@ -42,7 +42,7 @@ def test_dominant_in_both_orders():
 # NGSPICE NOISE OUTPUT
 
 def test_generators_whole_not_by_part():
-    powers = noise.generators(noise.read_noise(CASES / "noise_stage.raw"))
+    powers = noise.generators(noise.read_noise(CASES / "noise_stage_ascii.txt"))
     assert powers == pytest.approx({
         "xcore.xring.xstage1.xmpc0.msky130_fd_pr__pfet_01v8_lvt": 4e-24,
         "xcore.xband_dac.xrp3.rbody": 16e-24,
@@ -58,21 +58,21 @@ def test_missing_noise_file_fails(tmp_path):
 
 
 def test_raw_without_total_fails(tmp_path):
-    text = (CASES / "noise_stage.raw").read_text().replace("onoise_spectrum", "onoise_other")
+    text = (CASES / "noise_stage_ascii.txt").read_text().replace("onoise_spectrum", "onoise_other")
     (tmp_path / "case.raw").write_text(text)
     with pytest.raises(MeasureError):
         noise.read_noise(tmp_path / "case.raw")
 
 
 def test_raw_with_a_value_short_fails(tmp_path):
-    lines = (CASES / "noise_stage.raw").read_text().splitlines()
+    lines = (CASES / "noise_stage_ascii.txt").read_text().splitlines()
     (tmp_path / "case.raw").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(MeasureError):
         noise.read_noise(tmp_path / "case.raw")
 
 
 def test_generators_must_sum_to_the_total():
-    density = noise.read_noise(CASES / "noise_stage.raw")
+    density = noise.read_noise(CASES / "noise_stage_ascii.txt")
     density["onoise_spectrum"] *= 2
     with pytest.raises(MeasureError):
         noise.generators(density)

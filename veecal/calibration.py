@@ -14,20 +14,23 @@ SETTLED = 0.1e-2        # the two halves of the whole-circuit window must agree 
 HALVES = ((50e-9, 75e-9), (75e-9, 100e-9))
 
 
+def settled_frequency(time, clock, level):
+    """f over the whole window, once the frequencies of its two halves agree within SETTLED."""
+    halves = [measure.frequency(time, clock, level, start, stop, minimum_cycles=20) for start, stop in HALVES]
+    if abs(halves[1] / halves[0] - 1) > SETTLED:
+        raise measure.NotSettled(f"{halves[0] / 1e9:.5f} GHz, then {halves[1] / 1e9:.5f} GHz")
+    return measure.frequency(time, clock, level, HALVES[0][0], HALVES[-1][1], minimum_cycles=40)
+
+
 def whole_frequency(code):
-    """f of the whole circuit at the code, as two half-window figures and their mean."""
     parameters = {"code": code, "vtune": VTUNE, "supply_step": 0, "ref_on": 1, "pd_at_start": 0,
                   "t_sleep": 1, "t_wake": 2}
     _, folder = simulate(BENCHES / "calibration.sp", "whole_" + name_of(code=code), parameters)
     wave = measure.read_wrdata(folder / "wave.txt", ["v(clk_out)"])
-    level = supply() / 2
-    halves = [measure.frequency(wave["time"], wave["v(clk_out)"], level, start, stop, minimum_cycles=20)
-              for start, stop in HALVES]
-    if abs(halves[1] / halves[0] - 1) > SETTLED:
-        raise SimulationError(f"the whole circuit at code {code} had not settled: "
-                              f"{halves[0] / 1e9:.5f} then {halves[1] / 1e9:.5f} GHz")
-    start, stop = HALVES[0][0], HALVES[-1][1]
-    return measure.frequency(wave["time"], wave["v(clk_out)"], level, start, stop, minimum_cycles=40)
+    try:
+        return settled_frequency(wave["time"], wave["v(clk_out)"], supply() / 2)
+    except measure.NotSettled as error:
+        raise SimulationError(f"the whole circuit at code {code} had not settled: {error}") from None
 
 
 def main():

@@ -59,15 +59,16 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 Every figure below comes from one clean-clone CI run (`.ci/run`) of commit c5419da on 2026-12-26, started
 19:13 UTC, which ended on `SIGNOFF PASS` for the macro and for the core; the commits after it change
-documents, the plot generator and its plots, and the reasons in `signoff/pending` only. The core (vtoi,
-band_dac and ring) is its extracted layout in every run that holds it
-(`build/signoff/veecal/netlists/core.spice`, "extracted by Magic"), and the buffer, the prescaler and the
-logic (synthesised onto kit cells) are schematic, so each whole-circuit figure is "extracted core,
-schematic output path". The calibration, model and noise figures come from the model, fitted at each
-corner on runs of the extracted core (the noise estimate from `.noise` of the schematic blocks, with
-df/dI scaled to the extracted core's frequency). signoff's own table labels every row of this
-configuration "on the schematic", because the configuration is of kind models, which does not say which
-cells are drawn. signoff judges every row against the specification's limit.
+documents, the plot generator and its plots, the reasons in `signoff/pending`, the name of one test
+input, and the calibration bench's settling check, moved into a tested function with the same rule
+(re-run at tt: the same figures). The core (vtoi, band_dac and ring) is its extracted layout in every run
+that holds it (`build/signoff/veecal/netlists/core.spice`, "extracted by Magic"), and the buffer, the
+prescaler and the logic (synthesised onto kit cells) are schematic, so each whole-circuit figure is
+"extracted core, schematic output path". The calibration, model and noise figures come from the model,
+fitted at each corner on runs of the extracted core (the noise estimate from `.noise` of the schematic
+blocks, with df/dI scaled to the extracted core's frequency). signoff's own table labels every row of
+this configuration "on the schematic", because the configuration is of kind models, which does not say
+which cells are drawn. signoff judges every row against the specification's limit.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|

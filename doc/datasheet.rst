@@ -108,10 +108,10 @@ and takes the count back into the REF domain in 3 cycles.
      - at most 235
      - cocotb bench on the RTL at every corner (results below)
 
-DONE rises with the result on BAND. The filter bypass opens 4.5 to 6 REF cycles later, and the filter
-settles while the synthesizer acquires lock. FAULT rises with DONE when the target lies below code 0 or
-above code 63 (BAND then holds code 0 or 63), or when a window sees no DIV_OUT edge (BAND keeps the
-code from before the search).
+BAND takes the result one REF cycle before DONE rises. The filter bypass opens 4 to 5 REF cycles after
+DONE, and the filter settles while the synthesizer acquires lock. FAULT rises with DONE when the target
+lies below code 0 or above code 63 (BAND then holds code 0 or 63), or when a window sees no DIV_OUT edge
+(BAND keeps the code from before the search).
 
 Manual band
 ~~~~~~~~~~~

@@ -470,8 +470,11 @@ squares fit over the 64 codes, with no binary weighting assumed. F is a cubic in
 First runs of the model bench (``signoff sim signoff/veecal.toml model --corner NAME``, extracted core with
 the schematic buffer as load) read a worst error of 0.82, 0.82, 0.63, 1.27 and 0.88% at tt, ss_cold,
 ss_hot, ff_cold and ff_hot, always at code 8 and 0.6 V, where the model reads high. At 0.9 V the model
-agrees with the core within 0.032% at its own band, and picks the same bands as the trim search on core
-runs (29, 53, 48, 14 and 9).
+agrees with the core within 0.032% at its own band, and picks the bands that the trim search on core
+runs picked in the clean-clone CI run of f3591fd (29, 53, 48, 14 and 9). In the CI run of c5419da the
+search RTL against the model and the trim search both picked band 8 at ff_hot, where the model's own
+rule picks 9; band 8 reads 0.59% below the target on the whole circuit and band 9 0.66% above it on
+the model, so the two lie about equally near and the count's phase decides.
 
 - **Group sum off at the carries.** Summing the base and each bit alone read code 63 1.6% off at tt,
   because stage 3's source node rises with its current, and the model then read 0.29% low at code 28.

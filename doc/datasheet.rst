@@ -7,7 +7,9 @@ set by a 6-bit band DAC on the 20 uA bias input and filtered below 100 kHz, and 
 V-to-I tuning converter, which is not filtered. At start-up the always-on logic counts DIV_OUT edges
 against the 32 MHz reference and searches the band in which 0.9 V tuning gives 2.44 GHz. The band code
 stays in the logic through sleep, and every bias node is parked at a rail, so the macro wakes from the
-same state after a sleep of any length without a new search.
+same state after a sleep of any length without a new search. A held band covers 2.40 to 2.48 GHz only
+near the temperature of its search. At ss, a band searched at one end of the temperature range misses the
+window at the other, so a new search (CAL) is needed after the die temperature has moved.
 
 Ports
 -----
@@ -29,7 +31,7 @@ Ports
      - tuning voltage from the loop filter
    * - IBIAS
      - analog in
-     - 20 uA into the pin
+     - 20 uA into the pin, from a source with at most 0.5 pF on the pin
      - reference current from the chip's bias block
    * - REF
      - digital in
@@ -55,11 +57,13 @@ Ports
    * - CLK_OUT
      - digital out
      - rail to rail
-     - VCO output, clamped low in sleep
+     - VCO output, clamped low in sleep; figures hold with one sky130_fd_sc_hd inv_4 input and 20 fF on
+       the pin
    * - DIV_OUT
      - digital out
      - f/16
-     - prescaler output to the synthesizer's divider, clamped low in sleep
+     - prescaler output to the synthesizer's divider, clamped low in sleep; figures hold with one buf_2
+       input and 10 fF on the pin
    * - BAND[5:0]
      - digital out
      -
@@ -126,10 +130,12 @@ Sleep and wake-up
 PD reaches the analog switches through kit buffers only. It opens the IBIAS path and the DAC drain
 switches, cuts the ring, buffer and prescaler currents, parks every bias node at a rail and the ring's
 output node low, clamps CLK_OUT and DIV_OUT low and stops REF at the first logic cell. The band code is
-held. At release the analog blocks restart at once from the parked state, and the logic takes the release
-through a two-flop synchroniser and opens the bypass 4.5 to 6 REF cycles later. A PD during a search
-aborts it, keeps the code from before the search and leaves the request set, so the search runs again
-after the wake. A CAL edge in sleep is kept, and so is a reset in sleep.
+held. The IBIAS pin rises to the rail in sleep and is pulled back at release, so more capacitance on the
+pin lengthens the wake. A bias line with 2 pF on the pin misses the 100 ns limit at ss_hot. At release
+the analog blocks restart at once from the parked state, and the logic takes the release through a
+two-flop synchroniser and opens the bypass 4.5 to 6 REF cycles later. A PD during a search aborts it,
+keeps the code from before the search and leaves the request set, so the search runs again after the
+wake. A CAL edge in sleep is kept, and so is a reset in sleep.
 
 Results
 -------
@@ -224,7 +230,7 @@ tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 
      - 2.952
      - 3.065
      - freerun, extracted core, schematic output path
-   * - Wake-up from the parked state to 0.5% (ns)
+   * - Wake-up from the parked state to 0.5%, code 0, 0.5 pF on IBIAS (ns)
      - at most 100
      - 61.7
      - 74.2
@@ -248,7 +254,7 @@ tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 
      - 0
      - 0
      - divide, extracted core, schematic output path
-   * - Active power at 2.44 GHz (mW)
+   * - Active power at 2.44 GHz, with CLK_OUT and DIV_OUT at the loads in the ports table (mW)
      - at most 2.2
      - 1.922
      -

@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before design work started, the first cut once it had landed, the plan
-revised after that once more, the drawn core once it had landed, and the plan of the wake revision once
-more. Each finding below is one that held, with the failing case, its severity,
+revised after that once more, the drawn core once it had landed, the plan of the wake revision once
+more, and the datasheet once. Each finding below is one that held, with the failing case, its severity,
 what was done about it and the test or run that covers it. "Pending" names the part that will bring the
 test, and the item stands in ``signoff/pending`` until then.
 
@@ -345,3 +345,22 @@ Review of the wake revision
      - The wake bench prints the time from which every DIV_OUT period holds exactly 16 CLK_OUT periods and
        the peak supply current in the first 40 ns.
      - ``wake`` bench, figures divide_exact_ns and peak_supply_ma.
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The documents omitted what three rows depend on: the capacitance on IBIAS (wake), the output loads
+       (power) and the search's temperature (held band).
+     - Moderate
+     - Stated in the ports and results tables and beside the wake sentences.
+     - None: documents only.

@@ -5,8 +5,10 @@ and Zigbee-class radio, on SKY130 at 1.8 V. A three-stage current-starved invert
 starving currents in parallel. The coarse current comes from a 6-bit band DAC on the 20 uA bias input and
 is low-pass filtered below 100 kHz. The fine current comes from the V-to-I tuning converter (vtoi) and is
 not filtered, so the tuning port stays fast. The band code lives in always-on logic, so wake-up needs no
-new search. The buffer's first stage is AC-coupled and biases itself, so it follows the centre of the
-ring's swing at every corner.
+new search. A held band covers 2.40 to 2.48 GHz only near the temperature of its search. At ss, a band
+searched at one end of the temperature range misses the window at the other, so a new search (CAL) is
+needed after the die temperature has moved. The buffer's first stage is AC-coupled and biases itself, so
+it follows the centre of the ring's swing at every corner.
 
 Sleep holds no analog state. PD drives every bias node of band_dac to a rail, so the macro wakes from the
 same parked state after a sleep of any length. A PMOS follower, closed through the reference units on
@@ -14,6 +16,8 @@ the IBIAS pin, pulls the DAC gate line back within 28 to 45 ns, and the masters 
 ring stage's coarse current so that the poles of the coarse chain stay under 8 ns at code 0 with 2 pF
 filter capacitors (design benches wake_timeline and dac_poles at the five corners, schematic;
 doc/design_notes.rst). The 3 pF capacitors that the phase noise needed put pcoarse's at 9.8 ns at ss_hot.
+The IBIAS pin rises to the rail in sleep and is pulled back at release, so more capacitance on the pin
+lengthens the wake. A bias line with 2 pF on the pin misses the 100 ns limit at ss_hot.
 
 Each ring stage runs from small reservoir capacitors on its starving nodes, which the starving devices
 refill at their own current, so the frequency follows the current at every corner. The core (vtoi,
@@ -45,14 +49,14 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | VTUNE | analog in | tuning voltage, specified 0.6 to 1.2 V |
-| IBIAS | analog in | 20 uA into the pin |
+| IBIAS | analog in | 20 uA into the pin, from a source with at most 0.5 pF on the pin |
 | REF | digital in | 32 MHz reference |
 | RST_N | digital in | active-low reset; band 32, search pending |
 | PD | digital in | 1 = sleep |
 | CAL | digital in | rising edge requests a search (captured in sleep too) |
 | BAND_IN[5:0], BAND_LOAD | digital in | manual band; the band latches are transparent while BAND_LOAD is high |
-| CLK_OUT | digital out | VCO output |
-| DIV_OUT | digital out | CLK_OUT / 16 |
+| CLK_OUT | digital out | VCO output; figures hold with one sky130_fd_sc_hd inv_4 input and 20 fF on the pin |
+| DIV_OUT | digital out | CLK_OUT / 16; figures hold with one buf_2 input and 10 fF on the pin |
 | BAND[5:0], DONE, FAULT | digital out | band code, no search pending, the target outside codes 0 to 63 or a dead ring |
 
 ## Results
@@ -72,7 +76,7 @@ which cells are drawn. signoff judges every row against the specification's limi
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| wake_time from the parked state, code 0 (ns) | at most 100 | 61.7 | 74.2 | 77.3 | 56.1 | 60.1 | met |
+| wake_time from the parked state, code 0, 0.5 pF on IBIAS (ns) | at most 100 | 61.7 | 74.2 | 77.3 | 56.1 | 60.1 | met |
 | wake_time, release 10 ns into a sleep (ns) | at most 100 | | 69.5 | | | 56.0 | met |
 | wake_code_held (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | f step when the bypass opens after a wake (%) | within 0.1 (plan) | -0.002 | +0.090 | +0.011 | -0.092 | -0.139 | missed at ff_hot (plan) |
@@ -85,7 +89,7 @@ which cells are drawn. signoff judges every row against the specification's limi
 | tuning_high, f at 1.2 V in the band (GHz) | at least 2.48 | 2.624 | 2.536 | 2.523 | 2.732 | 2.697 | met |
 | half-spans below and above 0.9 V (%) | each at least 5 (plan) | 8.1 / 7.6 | 4.3 / 4.0 | 4.1 / 3.5 | 12.9 / 11.9 | 12.3 / 11.0 | short at ss (plan) |
 | whole_in_window, f at the band (GHz) | 2.40 to 2.48 | 2.435 (band 29) | | | | | met |
-| active_power at the band (mW) | at most 2.2 | 1.922 | | | | | met |
+| active_power at the band, with CLK_OUT and DIV_OUT at the loads in the ports table (mW) | at most 2.2 | 1.922 | | | | | met |
 | free_running, band 32, 0.9 V (GHz) | reported | 2.504 | 2.085 | 2.194 | 2.952 | 3.065 | reported |
 | whole_divides, codes 0 and 63, tuning 0 and 1.8 V | at most 0.1% | 0 in 4 runs | 0 in 4 | 0 in 4 | 0 in 4 | 0 in 4 | met |
 | band_overlap, worst of 20 samples (%) | at least 50 | 93.56 | 92.21 | 92.10 | | | met |

@@ -359,8 +359,8 @@ Review of the datasheet
      - Fix
      - Test or run
    * - D1
-     - The documents omitted what three rows depend on: the capacitance on IBIAS (wake), the output loads
-       (power) and the search's temperature (held band).
+     - The documents omitted three rows' conditions: capacitance on IBIAS (wake), output loads (power),
+       search temperature (held band).
      - Moderate
-     - Stated in the ports and results tables and beside the wake sentences.
-     - None: documents only.
+     - Stated in the ports and results tables and the wake text.
+     - ``benches/harness.sp`` holds the stated source and loads; no new run.

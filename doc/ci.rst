@@ -110,6 +110,15 @@ for the rows and 567 s for the three planted faults of ``signoff/veecal.toml``, 
 benches. No other run of ours was on the machine. The run of f3591fd before this step took 33 min 45 s
 and 213.9 CPU minutes.
 
+The clean-clone run of commit 2f6ea3c (documents changed since c5419da, and the calibration bench's
+settling check moved into a function with the same rule), started on 2026-12-27 at 04:57 UTC as
+``clean=$(mktemp -d) && git clone -q . $clean/veecal && cd $clean/veecal && HOME=$(mktemp -d) bash
+.ci/run`` under the shell's ``time``, printed the same figures and exited 0 with ``SIGNOFF PASS`` for
+both configurations, but took 148 min 26 s of wall time and 938.9 CPU minutes (56,018.2 s user and
+313.3 s system). signoff reported 6946 s for the rows and 1483 s for the planted faults, each about 2.7
+times the run of c5419da, on a machine of 8 cores (Intel Xeon at 2.00 GHz). No other run of ours was on
+the machine. The same work took that much longer there, and it is over CI's 120 minutes.
+
 Per-bench time in that run
 --------------------------
 

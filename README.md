@@ -116,7 +116,9 @@ model fitted on the schematic core picks, with DONE at 6333.8 ns (doc/design_not
 Known misses, each listed in `signoff/pending`:
 
 - CI took 53 minutes and 334.6 CPU minutes, over the aim of 45 minutes and the plan's 300 CPU minutes
-  (ci_time).
+  (ci_time). The clean-clone run of 2f6ea3c printed the same figures and ended on `SIGNOFF PASS` for both
+  runs, but took 148 min 26 s and 938.9 CPU minutes on an 8-core machine, over CI's 120 minutes
+  (doc/ci.rst).
 - The logic with the search is 334 cells against the plan's about 100 (logic_cells).
 - The frequency steps by -0.139% at ff_hot when the filter bypass opens after a wake, against the plan's
   0.1% (bypass_step), and pcoarse's bypassed pole is 9.8 ns at ss_hot against the plan's 8 ns with the

@@ -16,9 +16,11 @@ Rout source pin 2k
 Cpin pin 0 5p
 .ends
 
-* 32 MHz reference, 200 ps edges through 50 Ohm; ref_on = 0 stops it
+* 32 MHz reference, 200 ps edges through 50 Ohm; ref_on = 0 stops it. Stopped, its first edge lies a
+* second away, so that a pulse of no height puts no time-step breakpoints into the run: at four a period
+* they restarted the steps of a sleep case 384 times in 3 us.
 .subckt ref_source pin
-Vref source 0 pulse(0 {vdd * ref_on} 2.5n 200p 200p 15.425n 31.25n)
+Vref source 0 pulse(0 {vdd * ref_on} {2.5n + (1 - ref_on)} 200p 200p 15.425n 31.25n)
 Rout source pin 50
 .ends
 

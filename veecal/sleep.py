@@ -1,5 +1,5 @@
 """Sleep bench: the whole macro asleep in each rail and divider state with REF stopped, and once with REF
-running, one ngspice run a case, side by side."""
+running, one ngspice run a case, three at a time."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,13 +19,15 @@ class Case:
 
 
 # The rail and divider states run with REF stopped and steps of up to 10 ns, since nothing switches in
-# them: with 1 ns steps each case took about five CPU minutes with the whole logic's 334 cells. REF's own
-# share is taken in one state, where the gate on it is the only difference.
+# them: with 1 ns steps each case took about five CPU minutes with the whole logic's 334 cells. Stopped,
+# REF's source puts no breakpoints into the run (benches/harness.sp). REF's own share is taken in one
+# state, where the gate on it is the only difference.
 STOPPED = [Case(rail, divider, 0) for rail in (0.3, 0.9, 1.5) for divider in (0, 1)]
 RUNNING = Case(1.5, 1, 1)
 CASES = STOPPED + [RUNNING]
 STEP = {0: "10n", 1: "1n"}
 FIGURES = ("case_ua", "ibias_ua", "vbias_v")
+WORKERS = 3
 
 CONTROL = """
 set num_threads=1
@@ -70,8 +72,11 @@ def summary(results):
 
 
 def main():
-    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
-        results = dict(zip(CASES, pool.map(run_case, CASES)))
+    # Each run holds about 2.7 GB with the whole logic, so three run at once, the longest first.
+    order = [RUNNING] + [case for case in CASES if case != RUNNING]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        finished = dict(zip(order, pool.map(run_case, order)))
+    results = {case: finished[case] for case in CASES}
     for case, figures in results.items():
         report(f"rail {case.rail} V, divider {case.divider}, REF {'running' if case.ref_on else 'stopped'}: "
                f"{figures['case_ua']:.6f} uA")

@@ -43,9 +43,16 @@ model-table: layout
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
+# The core's run goes beside the macro's, whose planted faults at the end leave cores free, and its output
+# follows the macro's. The target fails if either run does.
+SIGNOFF ?= signoff
+
 signoff: logic-build layout build/blocks/band_dac.sp
-	signoff run $(CONFIG)
-	signoff run signoff/core.toml
+	$(SIGNOFF) run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG); macro=$$?; \
+	wait $$core; core_status=$$?; \
+	cat build/signoff_core.log; \
+	test $$macro -eq 0 && test $$core_status -eq 0
 
 test: unit-test logic-test signoff
 

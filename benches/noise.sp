@@ -2,6 +2,8 @@ veecal core with its reservoirs held at their running levels: noise of stage 1's
 .include benches/harness.sp
 .include blocks/core.sp
 * The deck sets code, vtune and the reservoir levels sp1 to sn3 before this file is read.
+* ngspice 45 runs no .noise with KLU, which the sign-off options choose, so this deck takes Sparse back.
+.option sparse
 
 * SUPPLIES
 * The input source of .noise must have an AC value; the input-referred noise is not used.

@@ -6,14 +6,16 @@ numpy, scipy, cocotb, matplotlib and gdstk from PyPI, at pinned versions), check
 Icarus Verilog, Magic, netgen, KLayout, OpenROAD, the OpenROAD flow scripts and signoff are on the machine,
 prints ``signoff/pending`` and runs ``make test``: the unit tests, the logic benches in Icarus on the RTL
 and on both synthesised netlists, a fresh build of the logic netlists and of band_dac.sp, the core's GDS
-from ``layout/core.py``, ``signoff run signoff/veecal.toml`` and ``signoff run signoff/core.toml``. The
-transistor-level search from power-up (``make cosim``) is not part of CI.
+from ``layout/core.py``, and ``signoff run signoff/veecal.toml`` with ``signoff run signoff/core.toml``
+beside it, whose output follows the macro's. The transistor-level search from power-up (``make cosim``)
+is not part of CI.
 
 What the sign-off run simulates
 -------------------------------
 
-Every ngspice run is one thread. The core is its extracted layout in every bench that holds it, and the
-buffer, prescaler and logic are schematic. The whole-circuit decks that load their band hold the logic
+Every ngspice run is one thread and solves its matrix with KLU (``klu`` in the ``[spice]`` options of both
+configurations). The core is its extracted layout in every bench that holds it, and the buffer, prescaler
+and logic are schematic. The whole-circuit decks that load their band hold the logic
 built without the search (45 cells), and the sleep bench holds the whole logic (334 cells).
 
 .. list-table::
@@ -30,7 +32,7 @@ built without the search (45 cells), and the sleep bench holds the whole logic (
    * - sleep
      - powerdown_current
      - whole circuit asleep for 3 us in each of six rail and divider states with REF stopped, and once with
-       REF running, one ngspice run a case, side by side
+       REF running, one ngspice run a case, three at a time
      - ff_hot
    * - stability
      - buffer_bias_stability
@@ -100,7 +102,7 @@ Time
 
 We aim at 240 CPU minutes or less for the whole run, so that a machine with two cores still finishes
 within CI's 120 minutes. The plan's limit is 300 CPU minutes, about 50 minutes on this 8-core machine,
-and the aim for this step was 45 minutes of wall time. The run below misses both.
+and the aim for this step was 45 minutes of wall time. The runs below miss both.
 
 The clean-clone run of commit c5419da on 2026-12-26, started at 19:13 UTC as ``clean=$(mktemp -d) &&
 git clone -q . $clean/veecal && cd $clean/veecal && HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run``,
@@ -117,10 +119,121 @@ settling check moved into a function with the same rule), started on 2026-12-27 
 both configurations, but took 148 min 26 s of wall time and 938.9 CPU minutes (56,018.2 s user and
 313.3 s system). signoff reported 6946 s for the rows and 1483 s for the planted faults, each about 2.7
 times the run of c5419da, on a machine of 8 cores (Intel Xeon at 2.00 GHz). No other run of ours was on
-the machine. The same work took that much longer there, and it is over CI's 120 minutes.
+the machine. The same work took that much longer there, and it is over CI's 120 minutes. CI stopped its
+own run of df40190, which differs from 2f6ea3c in documents only, at 120 minutes.
 
-Per-bench time in that run
---------------------------
+The changes that followed are listed under "Where the time went and how the benches were cut". The
+clean-clone run of commit 131c32d, the first with them, started at 10:15:57 UTC on the same machine and
+ended on ``SIGNOFF FAIL`` after 97 min 36 s: ngspice 45 runs no ``.noise`` with KLU, so phase_noise had no
+value and the planted phase-noise fault could catch nothing, and the core's run, which then came after
+the macro's, did not start. signoff reported 5187 s for the rows and 627 s for the faults. Two runs of ours
+shared the machine in its first 12 minutes (the wake bench at ff_cold and the whole bench at tt), and two
+ngspice runs of the sleep bench's REF-running case from 11:13 to 11:27 UTC.
+
+The clean-clone run of commit 11548e8, started on 2026-12-27 at 11:55:58 UTC as ``clean=$(mktemp -d) &&
+git clone -q . $clean/veecal && cd $clean/veecal && HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run``,
+took 90 min 28 s of wall time and 600.8 CPU minutes (35,783.4 s user and 262.1 s system) and exited 0,
+with ``SIGNOFF PASS`` for both configurations. signoff reported 4758 s for the rows and 632 s for the
+planted faults of ``signoff/veecal.toml``, and 541 s for the rows of ``signoff/core.toml``, which ran
+beside them. The most memory in use, sampled every 30 s with ``free``, was 10.5 GB of 23 GB. No other
+run of ours was on the machine; a shell loop of ours wrote ``free`` and the load average to a file. The
+run is within CI's 120 minutes, with 29.5 minutes to spare, and over the aim and the plan's CPU minutes.
+
+Per-bench time in the run of 11548e8
+------------------------------------
+
+Measured as in the table below it, from the modification times of the files in each run folder; the
+faults' runs and the core's run are not in it. The last column is the run of c5419da.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ngspice runs
+     - Sum of run times (min)
+     - Longest run (min)
+     - c5419da (min)
+   * - wake
+     - 7
+     - 204.5
+     - 34.3 (ff_cold, parked)
+     - 94.2
+   * - divide
+     - 20
+     - 97.6
+     - 7.6
+     - 48.7
+   * - overlap
+     - 60
+     - 80.1
+     - 1.9
+     - 25.3
+   * - calibration
+     - 10
+     - 72.0
+     - 11.6 (ff_cold, whole circuit at band 14)
+     - 40.2
+   * - tuning
+     - 40
+     - 53.5
+     - 2.1
+     - 21.8
+   * - whole
+     - 7
+     - 41.0
+     - 29.1 (whole circuit at band 29)
+     - 18.7
+   * - model
+     - 10
+     - 34.2
+     - 5.9
+     - 14.4
+   * - sleep
+     - 7
+     - 23.0
+     - 11.0 (REF running)
+     - 41.2
+   * - pushing
+     - 5
+     - 14.9
+     - 3.6
+     - 5.7
+   * - freerun
+     - 5
+     - 10.3
+     - 2.5
+     - 3.8
+   * - noise
+     - 7
+     - 6.9
+     - 5.0 (the model's block runs)
+     - 3.5
+   * - stability
+     - 5
+     - 2.0
+     - 0.6
+     - 0.6
+
+This machine took about 2.7 times as long as that of c5419da for the same work (the run of 2f6ea3c); KLU
+and the sleep changes took back part of that, most in the sleep bench.
+
+Figures of the run of 11548e8
+-----------------------------
+
+The README's and the datasheet's figures come from the run of c5419da, which solved with Sparse. The run
+of 11548e8 printed the same figures at the README's precision except these (c5419da first): wake_time
+61.7 and 61.09 ns at tt, 60.1 and 59.2 ns at ff_hot, and 69.5 and 68.80 ns for the interrupted sleep at
+ss_cold; the frequency step when the bypass opens -0.002 and -0.015% at tt, +0.090 and +0.0997% at
+ss_cold, +0.011 and +0.010% at ss_hot, -0.092 and -0.090% at ff_cold and -0.139 and -0.141% at ff_hot;
+calibrated_error 0.167 and 0.163% at tt, 0.058 and 0.056% at ss_cold, 0.025 and 0.024% at ff_cold and
+0.594 and 0.593% at ff_hot; model_agreement 0.80 and 0.81% at ss_cold; tuning_low 2.339 and 2.338 GHz at
+ss_hot and 2.127 and 2.126 GHz at ff_cold; the half-span above 0.9 V 11.9 and 11.8% at ff_cold;
+band_overlap 92.21 and 92.19% at ss_cold and 92.10 and 92.095% at ss_hot; and the stretch row
+supply_pushing 1.178 and 1.175 GHz/V at ss_cold. Every row keeps its status, the bands that the search
+picks are the same, and the frequency step at ss_cold stays within the plan's 0.1%.
+
+Per-bench time in the run of c5419da
+------------------------------------
 
 signoff does not report CPU time per bench, and the runs were not timed one by one. The table gives, for
 each bench, the sum over its ngspice runs of each run's wall time, read from the modification times of
@@ -229,3 +342,7 @@ The benches were cut on these figures:
   and read 91.33% and 91.23%, in 170 s and 24 s.
 - The core runs of the trim search, tuning and pushing use a window from 12 to 24 ns in place of 8 to
   30 ns, and the core-alone runs of ``signoff/core.toml`` stop at 25 ns.
+- Since the run of 2f6ea3c every ngspice run of both configurations solves with KLU, except the noise
+  deck, whose ``.noise`` ngspice 45 runs only with Sparse. The sleep bench's REF source puts no
+  breakpoints into the REF-stopped runs, its seven runs go three at a time for memory, and the core's
+  sign-off run goes beside the macro's (design notes, Benches).

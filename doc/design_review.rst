@@ -331,7 +331,8 @@ Review of the wake revision
      - Budget of 240 CPU minutes for the wake step within the plan's 300. That step's clean clone took
        213.9 CPU minutes. With the search, model, noise and flow the clean clone took 334.6 CPU minutes
        and 53 minutes, over the plan (``signoff/pending``, ci_time); signoff gives no CPU time per bench,
-       so the table gives each bench's run times, an upper bound.
+       so the table gives each bench's run times, an upper bound. On a slower machine the clean clone of
+       2f6ea3c took 148 minutes, over CI's 120, and with KLU as ngspice's solver that of 11548e8 took 90.
      - ``doc/ci.rst``.
    * - Y3
      - A per-line budget of 0.1% in 50 ns cannot be met and does not imply the row.

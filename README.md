@@ -64,15 +64,20 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 Every figure below comes from one clean-clone CI run (`.ci/run`) of commit c5419da on 2026-12-26, started
 19:13 UTC, which ended on `SIGNOFF PASS` for the macro and for the core; the commits after it change
 documents, the plot generator and its plots, the reasons in `signoff/pending`, the name of one test
-input, and the calibration bench's settling check, moved into a tested function with the same rule
-(re-run at tt: the same figures). The core (vtoi, band_dac and ring) is its extracted layout in every run
-that holds it (`build/signoff/veecal/netlists/core.spice`, "extracted by Magic"), and the buffer, the
-prescaler and the logic (synthesised onto kit cells) are schematic, so each whole-circuit figure is
-"extracted core, schematic output path". The calibration, model and noise figures come from the model,
-fitted at each corner on runs of the extracted core (the noise estimate from `.noise` of the schematic
-blocks, with df/dI scaled to the extracted core's frequency). signoff's own table labels every row of
-this configuration "on the schematic", because the configuration is of kind models, which does not say
-which cells are drawn. signoff judges every row against the specification's limit.
+input, the calibration bench's settling check, moved into a tested function with the same rule (re-run at
+tt: the same figures), and how the benches run: ngspice now solves with KLU, the sleep bench's stopped
+REF puts no breakpoints into its runs, and the core's sign-off runs beside the macro's. The clean-clone
+CI run of 11548e8, with those changes, ended on `SIGNOFF PASS` for both and printed the same figures at
+this table's precision but for a few, within 0.9 ns on wake_time and 0.013 percentage points on the
+bypass step, which doc/ci.rst lists; every row keeps its status. The core (vtoi, band_dac and ring) is
+its extracted layout in every run that holds it (`build/signoff/veecal/netlists/core.spice`, "extracted
+by Magic"), and the buffer, the prescaler and the logic (synthesised onto kit cells) are schematic, so
+each whole-circuit figure is "extracted core, schematic output path". The calibration, model and noise
+figures come from the model, fitted at each corner on runs of the extracted core (the noise estimate from
+`.noise` of the schematic blocks, with df/dI scaled to the extracted core's frequency). signoff's own
+table labels every row of this configuration "on the schematic", because the configuration is of kind
+models, which does not say which cells are drawn. signoff judges every row against the specification's
+limit.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -108,17 +113,19 @@ which cells are drawn. signoff judges every row against the specification's limi
 The core is clean in Magic and KLayout DRC and matched by netgen, 56,487 um², and its planted layout
 fault is caught by LVS. The three planted faults of the macro (a buffer feedback switch on the wrong
 sleep line, the coarse filter's bypass switches on the wrong polarity, the search's neighbour window
-comparing the wrong way) are caught by powerdown_current, phase_noise and logic_bench. The clean clone
-took 53 min 0 s and 334.6 CPU minutes (doc/ci.rst). The band search on the transistors from power-up at
-typical (`make cosim`, schematic core, logic in Verilator) chose band 19 without FAULT, the band that the
-model fitted on the schematic core picks, with DONE at 6333.8 ns (doc/design_notes.rst).
+comparing the wrong way) are caught by powerdown_current, phase_noise and logic_bench, in the run of
+c5419da and in that of 11548e8. The clean clone of c5419da took 53 min 0 s and 334.6 CPU minutes, and
+that of 11548e8 90 min 28 s and 600.8 CPU minutes on a slower machine (doc/ci.rst). The band search on
+the transistors from power-up at typical (`make cosim`, schematic core, logic in Verilator) chose band 19
+without FAULT, the band that the model fitted on the schematic core picks, with DONE at 6333.8 ns
+(doc/design_notes.rst).
 
 Known misses, each listed in `signoff/pending`:
 
-- CI took 53 minutes and 334.6 CPU minutes, over the aim of 45 minutes and the plan's 300 CPU minutes
-  (ci_time). The clean-clone run of 2f6ea3c printed the same figures and ended on `SIGNOFF PASS` for both
-  runs, but took 148 min 26 s and 938.9 CPU minutes on an 8-core machine, over CI's 120 minutes
-  (doc/ci.rst).
+- CI takes longer than the aim of 45 minutes and the plan's 300 CPU minutes (ci_time). On an 8-core
+  machine on which the run of 2f6ea3c took 148 min 26 s and 938.9 CPU minutes, over CI's 120 minutes,
+  the clean-clone run of 11548e8 took 90 min 28 s and 600.8 CPU minutes; the run of c5419da took 53
+  minutes and 334.6 CPU minutes on the machine before (doc/ci.rst).
 - The logic with the search is 334 cells against the plan's about 100 (logic_cells).
 - The frequency steps by -0.139% at ff_hot when the filter bypass opens after a wake, against the plan's
   0.1% (bypass_step), and pcoarse's bypassed pole is 9.8 ns at ss_hot against the plan's 8 ns with the
@@ -154,9 +161,10 @@ cells, at the chosen band, and prints the frequency, power and band:
 
     make whole
 
-The tests are the project's unit tests, the logic benches in Icarus and the two sign-off runs, the whole
-macro (`signoff/veecal.toml`, with its planted circuit and logic faults) and the drawn core alone with its
-DRC, LVS and planted layout fault (`signoff/core.toml`):
+The tests are the project's unit tests, the logic benches in Icarus and the two sign-off runs side by
+side, the whole macro (`signoff/veecal.toml`, with its planted circuit and logic faults) and the drawn
+core alone with its DRC, LVS and planted layout fault (`signoff/core.toml`, whose output follows the
+macro's):
 
     make test
 

@@ -14,7 +14,7 @@ What the sign-off run simulates
 -------------------------------
 
 Every ngspice run is one thread and solves its matrix with KLU (``klu`` in the ``[spice]`` options of both
-configurations). The core is its extracted layout in every bench that holds it, and the buffer, prescaler
+configurations), except the noise bench's ``.noise`` deck, which sets Sparse. The core is its extracted layout in every bench that holds it, and the buffer, prescaler
 and logic are schematic. The whole-circuit decks that load their band hold the logic
 built without the search (45 cells), and the sleep bench holds the whole logic (334 cells).
 
@@ -220,8 +220,10 @@ and the sleep changes took back part of that, most in the sleep bench.
 Figures of the run of 11548e8
 -----------------------------
 
-The README's and the datasheet's figures come from the run of c5419da, which solved with Sparse. The run
-of 11548e8 printed the same figures at the README's precision except these (c5419da first): wake_time
+The README's and the datasheet's figures come from the run of c5419da, which solved with Sparse. Each
+figure below is on the same netlists as the README's (extracted core, schematic output path and logic;
+calibrated_error and model_agreement through the model fitted on the extracted core). The run of
+11548e8 printed the same figures at the README's precision except these (c5419da first): wake_time
 61.7 and 61.09 ns at tt, 60.1 and 59.2 ns at ff_hot, and 69.5 and 68.80 ns for the interrupted sleep at
 ss_cold; the frequency step when the bypass opens -0.002 and -0.015% at tt, +0.090 and +0.0997% at
 ss_cold, +0.011 and +0.010% at ss_hot, -0.092 and -0.090% at ff_cold and -0.139 and -0.141% at ff_hot;

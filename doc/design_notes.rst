@@ -920,17 +920,20 @@ Benches
 - **A sign-off run past CI's 120 minutes.** On a slower machine the clean clone of 2f6ea3c took 148
   minutes, about 2.7 times the same work on the machine before, and CI stopped the next run at 120
   minutes. ngspice had solved with Sparse 1.3. With KLU (``klu`` in the sign-off options) a divide run of
-  the whole circuit (tt, code 63, 1.8 V) took the same 3219 time points and read 3.29856 against 3.29854
+  the whole circuit (tt, code 63, 1.8 V; ``signoff sim`` of the divide bench on 2026-12-27, extracted
+  core, schematic output path and logic) took the same 3219 time points and read 3.29856 against 3.29854
   GHz, in 218 CPU s against about 480 s of wall time for Sparse beside it. ngspice 45 runs no ``.noise``
   with KLU, and the first clean clone with KLU lost phase_noise to it, so the noise deck sets Sparse again.
 - **A stopped REF restarted the sleep runs' steps.** With ref_on = 0 the REF source was a pulse of no
   height, whose corners still put four breakpoints a period into the run, 384 in 3 us, each restarting
   the steps from a small one. Stopped, its first edge now lies a second away. The case at 1.5 V rails and
-  divider state 1 (ff_hot) read 0.264322 against 0.264342 uA and took 116 CPU s with KLU, where the old
+  divider state 1 (ff_hot; single ngspice runs of the sleep bench's deck on 2026-12-27, extracted core,
+  schematic output path and whole logic) read 0.264322 against 0.264342 uA and took 116 CPU s with KLU, where the old
   deck with Sparse had taken about 12 CPU minutes beside a similar load.
 - **Seven sleep runs at once ran the machine out of memory.** Each sleep run holds about 2.7 GB with the
   whole logic (maximum resident size by ``/usr/bin/time``). In a run of ours with three more such runs
   beside the bench's seven, the kernel ended two of them for want of memory (23 GB, no swap), and seven
   beside the other benches' runs of about 1 GB each come close to it. The bench now runs three at a time,
   the REF-running case first. That case keeps its 1 ns steps: with 5 ns it read 0.265676 against
-  0.265548 uA (both with KLU) and saved only a quarter of its 679 CPU s.
+  0.265548 uA (both with KLU, single runs of the same deck on 2026-12-27) and saved only a quarter of its
+  679 CPU s.
